@@ -1,0 +1,307 @@
+#!/usr/bin/env tclsh
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {rawfile eye prbs delay} {
+    source [file join $root tools $library.tcl]
+}
+
+# OPTIONS
+set rate 1.25e9
+set eyeOnly 0
+foreach {key value} $argv {
+    switch -- $key {
+        --rate {set rate $value}
+        --eye-only {set eyeOnly $value}
+        default {
+            puts stderr "prbs: unknown option $key"
+            exit 2
+        }
+    }
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "prbs: $name is not set, so there is nothing to simulate"
+        exit 2
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set dir $env(SIGNOFF_DIR)
+
+# PATTERN AND TIMING
+set ui [expr {1.0 / $rate}]
+set rise [expr {50e-12 / 0.6}]           ;# 50 ps from 20 to 80 %
+set t0 2e-9
+set preconditionBits 127
+set countedBits 127
+set tailBits 8                           ;# past the last counted bit, for the eye's lag search
+set totalBits [expr {$preconditionBits + $countedBits + $tailBits}]
+set bits [prbs::prbs7 $totalBits]
+set countFrom [expr {$t0 + $preconditionBits * $ui}]
+set stop [expr {$t0 + $totalBits * $ui}]
+set sourceSwing 0.3                      ;# 600 mVppd open circuit, differential
+set sourceCommon [expr {$vdd / 2}]
+set cpuSeconds 0.0
+
+# NGSPICE
+proc simulate {name deck} {
+    global dir cpuSeconds
+    set path [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    # bash's times gives the CPU seconds of the finished ngspice
+    if {[catch {exec bash -c {ngspice -b -o "$1" "$2" > /dev/null; status=$?; times; exit $status} \
+            prbs $log $path} usage]} {
+        error "prbs: ngspice failed for $name: $usage, see $log"
+    }
+    set text [read [set handle [open $log]]]
+    close $handle
+    foreach pattern {{^Error} {aborted} {[Tt]imestep too small} {singular matrix}} {
+        if {[regexp -line $pattern $text line]} {
+            error "prbs: $name failed in ngspice ($line), see $log"
+        }
+    }
+    set usage [split [string trim $usage] \n]
+    if {![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $usage end] -> um us sm ss]} {
+        error "prbs: no CPU time for $name in '$usage'"
+    }
+    set cpuSeconds [expr {$cpuSeconds + 60 * $um + $us + 60 * $sm + $ss}]
+    set raw [file join $dir $name.raw]
+    if {![file exists $raw]} {
+        error "prbs: $name wrote no raw file, see $log"
+    }
+    rawfile::read $raw
+}
+
+proc includes {} {
+    global env root
+    set lines [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    foreach file {cells/eq_core.spice cells/wire_loads.spice cells/seiche_boost.spice benches/channel.spice} {
+        lappend lines ".include [file join $root $file]"
+    }
+    join $lines \n
+}
+
+# One receiver with its channel, pad loads and bias, suffix s on every bench node
+proc chain {s code sourceP sourceN clock} {
+    global vdd
+    set codes {}
+    for {set k 1} {$k <= 7} {incr k} {
+        lappend codes "vcode${k}$s code${k}$s 0 [expr {$k <= $code ? $vdd : 0}]"
+    }
+    return [string map [list @ $s] "
+vsp@ srcp@ 0 $sourceP
+vsn@ srcn@ 0 $sourceN
+rsp@ srcp@ chp@ 50
+rsn@ srcn@ chn@ 50
+xch@ chp@ chn@ padp@ padn@ channel
+cpadp@ padp@ 0 0.4p
+cpadn@ padn@ 0 0.4p
+iref@ vdd iref@ 20u
+vclk@ clksrc@ 0 $clock
+rclk@ clksrc@ clk@ 50
+[join $codes \n]
+xdut@ padp@ padn@ code1@ code2@ code3@ code4@ code5@ code6@ code7@ clk@ iref@ dout@ doutb@ monp@ monn@ vdd 0 seiche_boost
+cmonp@ monp@ 0 0.5p
+cmonn@ monn@ 0 0.5p
+cdout@ dout@ 0 10f
+cdoutb@ doutb@ 0 10f
+"]
+}
+
+# CODE RANKING
+# The AC response from the source to the slicer input at every code. The code whose
+# response stays closest to flat up to the Nyquist frequency ranks first.
+set nyquist [expr {$rate / 2}]
+set deck "* code ranking\n[includes]\nvdd vdd 0 $vdd\n"
+for {set code 0} {$code <= 7} {incr code} {
+    append deck [chain _$code $code "dc $sourceCommon ac 0.5" "dc $sourceCommon ac -0.5" "dc 0"]
+}
+append deck ".control\nset num_threads=1\nset filetype=binary\nac dec 50 1e3 $nyquist\n"
+set saved {}
+for {set code 0} {$code <= 7} {incr code} {
+    append deck "let h$code = v(xdut_$code.pap) - v(xdut_$code.pan)\n"
+    lappend saved h$code
+}
+append deck "let pad = v(padp_0) - v(padn_0)\n"
+append deck "write [file join $dir rank.raw] [join $saved] pad\n.endc\n.end\n"
+set raw [simulate rank $deck]
+
+set frequency {}
+foreach value [rawfile::vector $raw frequency] {
+    lappend frequency [lindex $value 0]
+}
+proc magnitude {pair} {
+    expr {hypot([lindex $pair 0], [lindex $pair 1])}
+}
+proc at {frequency values f} {
+    set magnitudes [lmap value $values {magnitude $value}]
+    eye::interp $frequency $magnitudes $f
+}
+set pad [rawfile::vector $raw pad]
+set channelLoss [expr {20 * log10([at $frequency $pad 1e3] / [at $frequency $pad 625e6])}]
+
+set scores {}
+for {set code 0} {$code <= 7} {incr code} {
+    set response [rawfile::vector $raw h$code]
+    set reference [at $frequency $response 10e6]
+    set worst 0.0
+    foreach f $frequency value $response {
+        if {$f < 10e6} continue
+        set deviation [expr {abs(20 * log10([magnitude $value] / $reference))}]
+        if {$deviation > $worst} {
+            set worst $deviation
+        }
+    }
+    lappend scores [list $code $worst]
+}
+set ranked [lsort -real -index 1 $scores]
+set candidates [list [lindex $ranked 0 0] [lindex $ranked 1 0]]
+
+# TRANSIENTS
+# The source idles at zero differential through the operating point, so the coupling
+# capacitors start empty, and one pattern preconditions the chain before the counted bits.
+# Both sides sit at the common mode until t0, then step to the first bit
+proc idle {points high low} {
+    global t0 rise bits sourceCommon
+    set first [expr {[lindex $bits 0] ? $high : $low}]
+    set result [list 0 $sourceCommon $t0 $sourceCommon [expr {$t0 + $rise}] $first]
+    foreach {t v} $points {
+        if {$t > $t0 + $rise} {
+            lappend result $t $v
+        }
+    }
+    return $result
+}
+
+proc transient {name code clockDelay} {
+    global bits ui rise t0 vdd stop sourceSwing sourceCommon
+    set high [expr {$sourceCommon + $sourceSwing / 2}]
+    set low [expr {$sourceCommon - $sourceSwing / 2}]
+    set positive [idle [prbs::pwl $bits $ui $rise $high $low $t0] $high $low]
+    set negative [idle [prbs::pwl $bits $ui $rise $low $high $t0] $low $high]
+    set clock "pulse(0 $vdd $clockDelay $rise $rise [expr {$ui / 2 - $rise}] $ui)"
+    set deck "* prbs transient\n[includes]\nvdd vdd 0 $vdd\n"
+    append deck [chain "" $code "pwl($positive)" "pwl($negative)" $clock]
+    append deck ".control\nset num_threads=1\nset filetype=binary\n"
+    append deck "save v(xdut.eqinp) v(xdut.eqinn) v(xdut.pap) v(xdut.pan) v(monp) v(monn)\n"
+    append deck "save v(clk) v(xdut.xslicer.latp) v(xdut.xslicer.latn) v(dout) i(vdd)\n"
+    append deck "tran 2p $stop 0 5p\n"
+    append deck "let eqdiff = v(xdut.eqinp) - v(xdut.eqinn)\nlet slicerdiff = v(xdut.pap) - v(xdut.pan)\n"
+    append deck "let monitordiff = v(monp) - v(monn)\nlet supply = -i(vdd)\n"
+    append deck "write [file join [set ::dir] $name.raw] eqdiff slicerdiff monitordiff supply v(clk) "
+    append deck "v(xdut.xslicer.latp) v(xdut.xslicer.latn) v(dout)\n.endc\n.end\n"
+    set raw [simulate $name $deck]
+
+    set time [rawfile::vector $raw time]
+    set eq [rawfile::vector $raw eqdiff]
+    if {[catch {prbs::check_start [lindex $eq 0] 1e-3} message]} {
+        error "$message at the equalizer input"
+    }
+    set slicer [rawfile::vector $raw slicerdiff]
+    set eye [eye::measure $time $slicer $::bits $ui $t0 -from $::countFrom -to $stop -maxlag 4]
+
+    # slicer delay, clk pin at half supply to the StrongARM outputs parting by a tenth of it
+    set clk [rawfile::vector $raw v(clk)]
+    set latp [rawfile::vector $raw v(xdut.xslicer.latp)]
+    set latn [rawfile::vector $raw v(xdut.xslicer.latn)]
+    set delays {}
+    set edges {}
+    set after $::countFrom
+    while {$after < $stop - $ui} {
+        if {[catch {delay::crossing $time $clk [expr {$vdd / 2}] -rising -after $after} edge]} break
+        if {$edge > $stop - $ui} break
+        lappend edges $edge
+        lappend delays [expr {[delay::split $time $latp $latn [expr {$vdd / 10}] -after $edge] - $edge}]
+        set after [expr {$edge + $ui / 2}]
+    }
+    if {[llength $delays] < 100} {
+        error "prbs: only [llength $delays] clock edges found in the counted bits of $name"
+    }
+    set slicerDelay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    dict create raw $raw time $time eye $eye slicerDelay $slicerDelay edges $edges
+}
+
+proc millivolts {value} {
+    format %.2f [expr {1000 * $value}]
+}
+
+# Two candidates with the clock at mid-bit, to pick the code and measure the slicer delay
+set results {}
+foreach code $candidates {
+    if {[catch {transient code$code $code [expr {$t0 + $ui / 2}]} result]} {
+        puts stderr $result
+        exit 1
+    }
+    dict set results $code $result
+}
+set best [lindex $candidates 0]
+if {[dict get $results [lindex $candidates 1] eye height] > [dict get $results $best eye height]} {
+    set best [lindex $candidates 1]
+}
+set chosen [dict get $results $best]
+
+if {$eyeOnly} {
+    puts "eye_mv = [millivolts [dict get $chosen eye height]]"
+    puts "best_code = $best"
+    puts "cpu_s = [format %.1f $cpuSeconds]"
+    exit 0
+}
+
+# ERROR COUNT
+# The clk pin edge goes to the eye center less the slicer's own delay, as a CDR would place it.
+set offset [expr {[dict get $chosen eye delay] - [dict get $chosen slicerDelay]}]
+set first [expr {$t0 + $offset - $rise / 2}]
+while {$first < $rise} {
+    set first [expr {$first + $ui}]
+}
+if {[catch {transient count $best $first} counted]} {
+    puts stderr $counted
+    exit 1
+}
+set raw [dict get $counted raw]
+set time [dict get $counted time]
+set dout [rawfile::vector $raw v(dout)]
+set expected {}
+set decided {}
+foreach edge [dict get $counted edges] {
+    set index [expr {round(($edge - $t0 - $offset) / $ui)}]
+    if {$index < $preconditionBits || $index >= $preconditionBits + $countedBits} continue
+    # the decision is held for the next UI, so it is read just before the next edge
+    set level [eye::interp $time $dout [expr {$edge + $ui - 20e-12}]]
+    if {$level > 0.8 * $vdd} {
+        lappend decided 1
+    } elseif {$level < 0.2 * $vdd} {
+        lappend decided 0
+    } else {
+        lappend decided x
+    }
+    lappend expected [lindex $bits $index]
+}
+set undecided [llength [lsearch -all $decided x]]
+set decided [lmap bit $decided {expr {$bit eq "x" ? 1 - [lindex $expected 0] : $bit}}]
+set errors [expr {[prbs::count_errors $expected $decided] + 0}]
+if {[llength $expected] != $countedBits} {
+    puts stderr "prbs: [llength $expected] decisions fall in the counted bits, expected $countedBits"
+    exit 1
+}
+
+set supply [rawfile::vector $raw i(supply)]
+set slicer [rawfile::vector $raw slicerdiff]
+set monitor [rawfile::vector $raw monitordiff]
+set power [expr {$vdd * [eye::mean $time $supply $countFrom $stop]}]
+set monitorEye [eye::measure $time $monitor $bits $ui $t0 -from $countFrom -to $stop -maxlag 4]
+set meanSlicer [eye::mean $time $slicer $countFrom $stop]
+
+puts "errors = $errors"
+puts "undecided = $undecided"
+puts "eye_mv = [millivolts [dict get $counted eye height]]"
+puts "power_mw = [format %.3f [expr {1000 * $power}]]"
+puts "channel_loss_db = [format %.2f $channelLoss]"
+puts "monitor_eye_mv = [millivolts [dict get $monitorEye height]]"
+puts "slicer_mean_mv = [millivolts $meanSlicer]"
+puts "slicer_delay_ps = [format %.1f [expr {1e12 * [dict get $counted slicerDelay]}]]"
+puts "best_code = $best"
+puts "second_code = [lindex $candidates 1]"
+puts "cpu_s = [format %.1f $cpuSeconds]"
