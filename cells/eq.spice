@@ -32,13 +32,14 @@ xun6 outn code6 codeb6 vdd vss eq_unit
 xun7 outn code7 codeb7 vdd vss eq_unit
 
 * FIXED UNITS
-* Unit 8 of each side, gate tied to drain; its resistor and switch stay as dummies
-xfixp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xfixrp outp outp vss sky130_fd_pr__res_high_po w=0.35 l=15
+* Unit 8 of each side keeps a short gate resistor. Its zero near 500 MHz cancels the droop of
+* the output pole, so code 0000000 stays flat at 625 MHz. The switch devices stay as dummies.
+xfixp outp gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xfixrp gatep outp vss sky130_fd_pr__res_high_po w=0.35 l=6
 xfixsnp outp vss outp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfixspp outp vdd outp outp sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9
-xfixn outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xfixrn outn outn vss sky130_fd_pr__res_high_po w=0.35 l=15
+xfixn outn gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xfixrn gaten outn vss sky130_fd_pr__res_high_po w=0.35 l=6
 xfixsnn outn vss outn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfixspn outn vdd outn outn sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9
 

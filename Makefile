@@ -1,0 +1,23 @@
+CONFIG := signoff/seiche_boost.toml
+
+.PHONY: main test prbs ac signoff check
+
+main: prbs test
+
+test:
+	tclsh tests/run.tcl
+
+prbs:
+	signoff sim $(CONFIG) prbs --corner tt
+
+ac:
+	signoff sim $(CONFIG) ac --corner tt
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test
+	@status=0; signoff run $(CONFIG) | tee build/signoff.log || status=$$?; \
+	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
+	if grep -q -E '^SIGNOFF (FAIL|ERROR)' build/signoff.log; then exit 1; fi; \
+	exit $$status

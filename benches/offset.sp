@@ -1,0 +1,45 @@
+Input-referred offset of the chain from the equalizer input
+
+.option num_threads=1
+.include cells/eq_core.spice
+.include cells/wire_loads.spice
+
+* SUPPLY, BIAS AND CLOCK
+vd vdd 0 {vdd}
+vcm vcm 0 {0.6*vdd}
+iref vdd iref 20u
+xbias iref beq bpa bmon vdd 0 bias
+vclk clksrc 0 pulse(0 {vdd} 0.4n 83p 83p 317p 0.8n)
+rclk clksrc clk 50
+
+* RAMP
+* The differential input ramps from -30 mV to +30 mV and back at 0.6 mV a clock cycle. Taking the
+* mean of the two switching points cancels both the slicer's hysteresis and the chain's delay.
+vrp rampp vcm pwl(0 -15m 2n -15m 82n 15m 162n -15m)
+vrn rampn vcm pwl(0 15m 2n 15m 82n -15m 162n 15m)
+rsp rampp inp 50
+rsn rampn inn 50
+
+* CHAIN, CODE 0000000
+xcore inp inn 0 0 0 0 0 0 0 beq bpa bmon pap pan monp monn vdd 0 eq_core
+xslicer pap pan clk dout doutb vdd 0 slicer
+xwires inp inn xcore.eqp xcore.eqn pap pan monp monn 0 wire_loads
+cmonp monp 0 0.5p
+cmonn monn 0 0.5p
+cdout dout 0 10f
+cdoutb doutb 0 10f
+
+.control
+set num_threads=1
+tran 5p 162n 0 10p
+let vin = v(inp) - v(inn)
+let half = v(vdd) / 2
+meas tran t_up when v(dout)=half rise=1 from=3n to=82n
+meas tran t_down when v(dout)=half fall=1 from=83n to=162n
+meas tran v_up find vin at=t_up
+meas tran v_down find vin at=t_down
+let offset_mv = 1000 * (v_up + v_down) / 2
+let hysteresis_mv = 1000 * (v_up - v_down)
+print offset_mv hysteresis_mv
+.endc
+.end

@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+
+## Unit switch had no overdrive at ss_cold
+
+With the switch pfet's body on vdd, the diode state of a unit measured 4 kohm at ss_cold, a fifth of R1, so the unit still peaked at code 0. The unit output sits near 0.87 V there, which leaves the pfet 0.75 V of Vsg against a body-biased threshold of about the same. The nfet half is off at that corner too, because its source is 0.87 V above its body. The pfet half now sits in its own well tied to the gate node, and at W = 20 um it gives 0.9 kohm (R1/25) at ss_cold.
+
+## Bleeder removed from the equalizer
+
+The planned pfet_01v8 bleeder, carrying three quarters of each side's current, failed two ways. At ff, 125 C and 1.62 V the unit Vsg falls to 0.17 to 0.33 V, and a bleeder with a Vdsat of 0.1 V at 0.5 mA needs about 500 um of pfet_01v8 and puts some 250 fF on each output. On a long run of equal bits the pair's current on one side drops below the bleeder current, the units starve and the bleeder pulls that output toward vdd. The units now carry the whole side current (125 uA each), and a degeneration resistor between the two tails keeps every unit above 80 uA with 300 mVppd held on the input.
+
+## Equalizer and post-amplifier tails in triode at ss_cold
+
+The first AC run put the equalizer tail node at 0.09 V and the post-amplifier tail at 0.12 V at ss_cold. The input common mode of 0.55 vdd and a unit Vsg of 0.75 V left too little below the pairs. The termination now sets the common mode at 0.6 vdd, the units grew to W = 32 um (Vsg 0.70 V at ss_cold), and both tails are 400 um wide with a Vdsat near 0.08 V. The mirror diodes were first left at their old width, which doubled both tail currents, and were scaled to match.
+
+## Wide post-amplifier pair drooped code 0
+
+Doubling the post-amplifier pair to W = 120 um raised its tail margin at ss_cold but loaded the equalizer output with its Miller capacitance. Code 0 then fell 1.18 dB at 625 MHz at ss_hot. The pair went back to W = 80 um.
+
+## Bias currents low at ss_cold
+
+With 1 um mirrors the branch currents came out at 46.6 uA (-6.7 %) at ss_cold. The sink's drain sat at 0.35 V against its diode's 0.76 V, and channel-length modulation did the rest. The nfet mirror now uses L = 4 um and the pfet outputs L = 2 um, giving 48.4 uA (-3.2 %).
+
+## Bench channel drooped too early
+
+The first channel model (40 ps sections, two skin-effect branches at 100 MHz and 1 GHz) lost 4.4 dB of its 10 dB by 100 MHz. Its series resistance per section exceeded the section's reactance, so the ladder behaved like an RC line with a mid-band droop that a single-zero equalizer cannot correct. It now has 80 ps sections and six staggered skin-effect branches and loses 2.3 dB at 100 MHz.
+
+## Slicer hysteresis from the SR latch
+
+At tt with +-10 mV inputs the slicer stuck at 1 (5 errors in 10). The StrongARM outputs drove the upper nfet of each NAND stack, whose gate load depends on the stored state, and about 1 fF of imbalance became tens of mV of offset. The outputs now drive the lower nfet, whose source is on vss.
+
+## Slicer precharge too weak at ss_cold
+
+The StrongARM outputs were still 0.5 V below vdd 400 ps into the low phase at ss_cold, so each decision remembered the last one. The 1 um pfet_01v8 precharge devices were too weak at 1.62 V and -40 C. They are now pfet_01v8_lvt at L = 0.35 um with a 3 um first-stage clock pfet, and the slicer delay at ss_cold fell from 242 to 188 ps.
+
+## Wider slicer devices were slower
+
+A 6 um tail with 3 um cross-coupled nfets raised the ss_hot delay from 222 to 255 ps, because the added load outweighed the added gain. They went back, and a wider first clock nfet with narrower SR-latch inputs brought ss_hot to 200 ps.
+
+## Bench traps
+
+- ngspice reads `eq` in an expression as the relational operator, so a vector named eq broke the PRBS bench's write. The vectors are named eqdiff, slicerdiff and monitordiff.
+- A `let` of a current is written to a raw file as i(name), so the supply vector is read under that name.
+- `rusage` prints to standard output and not to the log in batch mode, so the PRBS bench takes ngspice's CPU time from bash's `times`.
+- Every `meas` result line is read as a figure. The term and slicer benches send their inner measurements to /dev/null and check a marker value instead.
+- A dout level of -9 uV was taken as a failed measurement while the marker was -1. The marker is now -10, checked against -5.
