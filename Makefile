@@ -1,6 +1,6 @@
 CONFIG := signoff/seiche_boost.toml
 
-.PHONY: main test prbs ac signoff check
+.PHONY: main test prbs ac signoff check plots table
 
 main: prbs test
 
@@ -21,3 +21,11 @@ check: test
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	if grep -q -E '^SIGNOFF (FAIL|ERROR)' build/signoff.log; then exit 1; fi; \
 	exit $$status
+
+# needs gnuplot (Debian package gnuplot-nox) and the ac and prbs runs at tt
+plots: ac prbs
+	tclsh doc/plots.tcl
+
+# per-corner figures of the last signoff run, for the datasheet
+table:
+	tclsh doc/table.tcl

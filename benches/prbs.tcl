@@ -37,6 +37,7 @@ set tailBits 8                           ;# past the last counted bit, for the e
 set totalBits [expr {$preconditionBits + $countedBits + $tailBits}]
 set bits [prbs::prbs7 $totalBits]
 set countFrom [expr {$t0 + $preconditionBits * $ui}]
+set countTo [expr {$countFrom + $countedBits * $ui}]
 set stop [expr {$t0 + $totalBits * $ui}]
 set sourceSwing 0.3                      ;# 600 mVppd open circuit, differential
 set sourceCommon [expr {$vdd / 2}]
@@ -200,7 +201,7 @@ proc transient {name code clockDelay} {
         error "$message at the equalizer input"
     }
     set slicer [rawfile::vector $raw slicerdiff]
-    set eye [eye::measure $time $slicer $::bits $ui $t0 -from $::countFrom -to $stop -maxlag 4]
+    set eye [eye::measure $time $slicer $::bits $ui $t0 -from $::countFrom -to [lindex $time end] -maxlag 4]
 
     # slicer delay, clk pin at half supply to the StrongARM outputs parting by a tenth of it
     set clk [rawfile::vector $raw v(clk)]
@@ -290,9 +291,9 @@ if {[llength $expected] != $countedBits} {
 set supply [rawfile::vector $raw i(supply)]
 set slicer [rawfile::vector $raw slicerdiff]
 set monitor [rawfile::vector $raw monitordiff]
-set power [expr {$vdd * [eye::mean $time $supply $countFrom $stop]}]
-set monitorEye [eye::measure $time $monitor $bits $ui $t0 -from $countFrom -to $stop -maxlag 4]
-set meanSlicer [eye::mean $time $slicer $countFrom $stop]
+set power [expr {$vdd * [eye::mean $time $supply $countFrom $countTo]}]
+set monitorEye [eye::measure $time $monitor $bits $ui $t0 -from $countFrom -to [lindex $time end] -maxlag 4]
+set meanSlicer [eye::mean $time $slicer $countFrom $countTo]
 
 puts "errors = $errors"
 puts "undecided = $undecided"

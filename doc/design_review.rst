@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete failing case. The second table holds four later cases found by reading the plan again, with what the first transistor cut showed for each. Figures named here come from the schematic runs of the sign-off configuration.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - A PMOS switch across R1 has no overdrive at ss_cold, so every unit peaks at every code and code 0000000 shows about 12 dB of boost. No locked row sees it.
+     - high
+     - Transmission gate with a local inverter per code bit. The first cut showed that the pfet half still failed with its body on vdd (4 kohm, R1/5), so its well is tied to the gate node. The fixed unit needs no switch.
+     - unit bench prints Ron of both halves at every corner, with the row switch_resistance (Ron below R1/20). Row code0_boost at every corner, and the planted fault swapped_switch_polarity.
+   * - R2
+     - The equalizer-to-post-amplifier stack does not close at ss_cold, and the post-amplifier tail falls into triode.
+     - high
+     - Common mode at 0.6 vdd, units at W = 32 um with Vsg near 0.70 V at ss_cold, tails of Vdsat near 0.08 V. The bleeder was dropped (see case 3 below).
+     - ac bench prints the equalizer output common mode and both tail margins, with rows eq_tail_margin and pa_tail_margin at every corner.
+   * - R3
+     - The AC coupling cannot settle within a 127-bit run. A source that starts on a data level stores up to 150 mV on the coupling capacitors and closes the eye.
+     - high
+     - The source sits at zero differential through the operating point, and one pattern preconditions the chain before the 127 counted bits.
+     - The prbs bench fails when the equalizer-input differential exceeds 1 mV at t = 0. Tests prbs-start-data-level and prbs-start-zero. The bench prints the mean slicer-input voltage.
+   * - R4
+     - A model with two real poles misses the 625 MHz boost of the top codes by 1.1 to 1.7 dB at ss_hot.
+     - high
+     - Complex pole pair on two ddt states plus a real pole.
+     - Not built yet. The model and its fitter tests are on the pending list.
+   * - R5
+     - The sampling edge ignores the slicer's own delay of 0.3 to 0.37 UI at ss.
+     - medium
+     - The prbs bench measures the clk-pin to StrongARM split delay in the same run and places the pin edge at the eye center less that delay.
+     - Test eye-shift-dt (a known eye shifted by a known time, in both directions). The prbs bench prints slicer_delay_ps at every corner.
+   * - R6
+     - The monitor followers are slew-limited at 0.5 mA and clip at ss_cold.
+     - medium
+     - nfet_01v8_lvt followers of 1.5 mA each with wide sinks.
+     - The prbs bench prints monitor_eye_mv next to eye_mv at every corner, and the ac bench prints the sink margin.
+   * - R7
+     - Boost margin at ff_cold is thin with R1 at the low end of its range.
+     - medium
+     - R1*Cgg near 0.9 ns at tt (16 kohm against about 55 fF on the gate node).
+     - Boost row at ff_cold. The crossing of passives against transistors (ff with res high, ss with res low) has not been run yet.
+   * - R8
+     - The CI budget ignored settling and the code search.
+     - medium
+     - The prbs bench ranks the codes with one AC run and simulates two candidates and one error-count run a corner. Circuit faults are aimed at the ac bench.
+     - The prbs bench prints cpu_s. The README records the CI wall time.
+
+Second review cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - A long run of equal bits puts 300 mVppd on the input. The pair's current on one side falls below the bleeder current, the units cut off and that output is pulled toward vdd.
+     - high
+     - No bleeder. The units carry the whole side current, and a degeneration resistor between the two tails lowers A0 to about 0.56, so the smallest unit current stays above 80 uA with the full input held. The gain is made up in the post-amplifier.
+     - ac bench holds 300 mVppd on the input at both polarities and prints unit_min_ua, with the row unit_current at every corner and at ff, 125 C, 1.62 V.
+   * - 2
+     - Switches that never close leave every code peaking. The boost and gain-spread rows still pass.
+     - high
+     - Code 0000000 must stay flat and every code must add boost.
+     - ac bench prints code0_boost_db and boost_step_db, with rows code0_boost and boost_step at every corner. The planted fault swapped_switch_polarity must fail code0_boost.
+   * - 3
+     - At ff, 125 C, 1.62 V the unit Vsg is smallest and a bleeder sized for ss_cold enters triode.
+     - medium
+     - The bleeder was removed. The fixed unit keeps a 6 kohm gate resistor, because the first cut drooped 1.15 dB at code 0000000 at this crossing.
+     - Rows boost_fast_hot, code0_fast_hot, unit_current_fast_hot and prbs_fast_hot at ff, 125 C, 1.62 V.
+   * - 4
+     - The adaptation's error slicer has a fixed threshold. A part whose signal level differs from it gets a constant error sign, and the code never moves.
+     - high
+     - A data-level loop must set the error threshold, and both loops update only when the current decision is one. The adaptation bench must run with the models of every corner.
+     - Not built yet. The rule is on the pending list with the adaptation's cells.

@@ -1,0 +1,74 @@
+#!/usr/bin/env tclsh
+# Makes the datasheet's PNG plots from the ac and prbs runs at tt (make plots).
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {rawfile prbs} {
+    source [file join $root tools $library.tcl]
+}
+set runs [file join $root build signoff]
+set work [file join $root build plots]
+file mkdir $work [file join $root doc img]
+
+proc gnuplot {script} {
+    set handle [open [file join $::work plot.gp] w]
+    puts $handle $script
+    close $handle
+    exec gnuplot [file join $::work plot.gp]
+}
+
+# AC RESPONSE OVER THE CODES
+set raw [rawfile::read [file join $runs seiche_boost.sim.ac spec ac tt ac_codes.raw]]
+set handle [open [file join $work ac.dat] w]
+set frequency [rawfile::vector $raw frequency]
+set columns {}
+for {set code 0} {$code <= 7} {incr code} {
+    lappend columns [rawfile::vector $raw g$code]
+}
+for {set i 0} {$i < [llength $frequency]} {incr i} {
+    set line [lindex $frequency $i 0]
+    foreach column $columns {
+        set value [lindex $column $i]
+        append line " " [expr {20 * log10(hypot([lindex $value 0], [lindex $value 1]))}]
+    }
+    puts $handle $line
+}
+close $handle
+set curves {}
+for {set code 0} {$code <= 7} {incr code} {
+    lappend curves "'[file join $work ac.dat]' using 1:[expr {$code + 2}] with lines title '$code units peaking'"
+}
+gnuplot "set terminal pngcairo size 640,400 font ',9'
+set output '[file join $root doc img ac_codes.png]'
+set logscale x
+set xrange \[1e6:1e10\]
+set xlabel 'frequency (Hz)'
+set ylabel 'gain, equalizer input to slicer input (dB)'
+set grid
+set key bottom left
+set arrow from 625e6, graph 0 to 625e6, graph 1 nohead dashtype 2
+plot [join $curves ", \\\n    "]"
+
+# EYE AT THE SLICER INPUT
+set raw [rawfile::read [file join $runs seiche_boost.sim.prbs spec prbs tt count.raw]]
+set time [rawfile::vector $raw time]
+set slicer [rawfile::vector $raw slicerdiff]
+set ui 800e-12
+set from [expr {2e-9 + 127 * $ui}]
+set handle [open [file join $work eye.dat] w]
+set previous 0
+foreach t $time v $slicer {
+    if {$t < $from} continue
+    set phase [expr {fmod($t - $from, 2 * $ui)}]
+    if {$phase < $previous} {
+        puts $handle ""
+    }
+    set previous $phase
+    puts $handle "[expr {1e12 * $phase}] [expr {1000 * $v}]"
+}
+close $handle
+gnuplot "set terminal pngcairo size 640,400 font ',9'
+set output '[file join $root doc img eye_tt.png]'
+set xlabel 'time (ps), two UI'
+set ylabel 'slicer input, differential (mV)'
+set grid
+unset key
+plot '[file join $work eye.dat]' using 1:2 with lines linecolor rgb '#2060a0' linewidth 0.5"
