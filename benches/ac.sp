@@ -130,7 +130,9 @@ let mon_cm_v = (v(monp0) + v(monn0)) / 2
 let eq_tail_margin_v = v(xcore0.xeq.sp) - @m.xcore0.xeq.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
 let pa_tail_margin_v = v(xcore0.xpa.tail) - @m.xcore0.xpa.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 let mon_sink_margin_v = v(monp0) - @m.xcore0.xpa.xsinkp.msky130_fd_pr__nfet_01v8[vdsat]
-print eq_out_cm_v pa_out_cm_v mon_cm_v eq_tail_margin_v pa_tail_margin_v mon_sink_margin_v
+let eq_tail_vdsat_v = @m.xcore0.xeq.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
+let pa_tail_vdsat_v = @m.xcore0.xpa.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+print eq_out_cm_v pa_out_cm_v mon_cm_v eq_tail_margin_v pa_tail_margin_v mon_sink_margin_v eq_tail_vdsat_v pa_tail_vdsat_v
 
 * LARGE SIGNAL
 * A long run puts the full 300 mVppd on the input. The side that loses current must keep

@@ -51,6 +51,7 @@ let ron_p_ohm = 1 / (1/rp - 1/r1)
 let ron_ohm = 1 / (1/rb - 1/r1)
 let ron_ratio = ron_ohm / r1
 let unit_vsg_v = $s_vsg
-print r1_kohm ron_n_ohm ron_p_ohm ron_ohm ron_ratio unit_vsg_v
+let r1_cgs_ns = 1e9 * r1 * abs(@m.xoff.xload.msky130_fd_pr__pfet_01v8_lvt[cgs])
+print r1_kohm ron_n_ohm ron_p_ohm ron_ohm ron_ratio unit_vsg_v r1_cgs_ns
 .endc
 .end

@@ -1,7 +1,7 @@
 .subckt eq inp inn outp outn code1 code2 code3 code4 code5 code6 code7 ibias vdd vss
 
 * TAIL MIRROR
-* 50 uA reference, 1:20 to each tail; Vdsat near 0.1 V leaves room at ss_cold
+* 50 uA reference, 1:20 to each tail, Vdsat near 0.1 V for room at ss_cold
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=24.32 ps=32.9
 xtailp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=439.9 ps=461.9
 xtailn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=439.9 ps=461.9
@@ -32,7 +32,7 @@ xun6 outn code6 codeb6 vdd vss eq_unit
 xun7 outn code7 codeb7 vdd vss eq_unit
 
 * FIXED UNITS
-* Unit 8 of each side keeps a short gate resistor. Its zero near 500 MHz cancels the droop of
+* Unit 8 of each side keeps a 7 kohm gate resistor. Its zero near 420 MHz cancels the droop of
 * the output pole, so code 0000000 stays flat at 625 MHz. The switch devices stay as dummies.
 xfixp outp gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xfixrp gatep outp vss sky130_fd_pr__res_high_po w=0.35 l=6

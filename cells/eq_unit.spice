@@ -5,8 +5,8 @@
 xload out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * PEAKING RESISTOR
-* 16 kohm against about 55 fF on the gate node puts the zero near 180 MHz at tt
-xr1 gate out vss sky130_fd_pr__res_high_po w=0.35 l=15
+* 21 kohm against 38 fF of Cgs (about 55 fF on the whole gate node) puts the zero near 140 MHz at tt
+xr1 gate out vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * DIODE SWITCH
 * The pfet sits in its own well tied to the gate node. With its body on vdd it has no

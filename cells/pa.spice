@@ -11,7 +11,7 @@ xinp outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=12.76 pd=90.32 ps=98.32
 
 * LOADS
-* About 650 ohm, 0.33 V drop at tt, output pole above 2.5 GHz with the slicer and followers
+* About 700 ohm, 0.36 V drop at tt
 xrlp outp vdd vss sky130_fd_pr__res_high_po w=2 l=3.1
 xrln outn vdd vss sky130_fd_pr__res_high_po w=2 l=3.1
 

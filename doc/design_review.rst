@@ -48,8 +48,8 @@ Findings on the plan
    * - R7
      - Boost margin at ff_cold is thin with R1 at the low end of its range.
      - medium
-     - R1*Cgg near 0.9 ns at tt (16 kohm against about 55 fF on the gate node).
-     - Boost row at ff_cold. The crossing of passives against transistors (ff with res high, ss with res low) has not been run yet.
+     - R1*Cgs of 0.80 ns at tt (21 kohm against 38 fF of Cgs).
+     - The unit bench prints r1_cgs_ns at every corner. Boost row at ff_cold. The crossing of passives against transistors (ff with res high, ss with res low) has not been run yet.
    * - R8
      - The CI budget ignored settling and the code search.
      - medium
@@ -81,7 +81,7 @@ Second review cases
    * - 3
      - At ff, 125 C, 1.62 V the unit Vsg is smallest and a bleeder sized for ss_cold enters triode.
      - medium
-     - The bleeder was removed. The fixed unit keeps a 6 kohm gate resistor, because the first cut drooped 1.15 dB at code 0000000 at this crossing.
+     - The bleeder was removed. The fixed unit keeps a 7 kohm gate resistor, because the first cut drooped 1.15 dB at code 0000000 at this crossing.
      - Rows boost_fast_hot, code0_fast_hot, unit_current_fast_hot and prbs_fast_hot at ff, 125 C, 1.62 V.
    * - 4
      - The adaptation's error slicer has a fixed threshold. A part whose signal level differs from it gets a constant error sign, and the code never moves.

@@ -8,9 +8,9 @@ Every figure on this page comes from the schematic, with junction areas and esti
 
 The termination puts 50 ohm per side on the pads and couples the signal through 4 pF to the equalizer input, which 100 kohm resistors bias at 0.6 vdd. The high-pass corner is 0.3 to 0.52 MHz.
 
-The equalizer is an nfet_01v8_lvt pair with two 1 mA tails and a 200 ohm degeneration resistor between them. Each side is loaded by eight pfet_01v8_lvt units of 125 uA. A unit has a 16 kohm res_high_po resistor from gate to drain, so its impedance rises from 1/gm at DC toward R1 above its zero near 180 MHz. A transmission gate across R1 makes the unit a diode of the same gm. No DC current flows in R1, so the DC gain does not depend on the code (spread below 0.001 dB). Code k high makes unit k peak. The eighth unit of each side keeps a 6 kohm gate resistor whose zero offsets the output pole, so code 0000000 stays within 0.55 dB of flat at 625 MHz.
+The equalizer is an nfet_01v8_lvt pair with two 1 mA tails and a 300 ohm degeneration resistor between them. Each side is loaded by eight pfet_01v8_lvt units of 125 uA. A unit has a 21 kohm res_high_po resistor from gate to drain, so its impedance rises from 1/gm at DC toward R1 above its zero near 140 MHz (R1*Cgs is 0.80 ns at tt). A transmission gate across R1 makes the unit a diode of the same gm. No DC current flows in R1, so the DC gain does not depend on the code (spread below 0.001 dB). Code k high makes unit k peak. The eighth unit of each side keeps a 7 kohm gate resistor whose zero offsets the output pole, so code 0000000 stays within 0.55 dB of flat at 625 MHz.
 
-The degeneration sets the equalizer's A0 near 0.56, so a long run of equal bits (300 mVppd on the input) leaves every unit above 80 uA. The post-amplifier, an nfet_01v8_lvt pair with 650 ohm res_high_po loads and a 1 mA tail, makes up the gain. Two 1.5 mA followers drive the monitor pins.
+The degeneration sets the equalizer's A0 near 0.56, so a long run of equal bits (300 mVppd on the input) leaves every unit above 80 uA. The post-amplifier, an nfet_01v8_lvt pair with 700 ohm res_high_po loads and a 1 mA tail, makes up the gain. Two 1.5 mA followers drive the monitor pins.
 
 The StrongARM slicer samples on the rising clk edge, and an SR latch holds the decision for the next UI. The slicer resolves 10 mV in 112 to 200 ps from the clk pin edge.
 

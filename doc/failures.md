@@ -6,6 +6,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 With the switch pfet's body on vdd, the diode state of a unit measured 4 kohm at ss_cold, a fifth of R1, so the unit still peaked at code 0. The unit output sits near 0.87 V there, which leaves the pfet 0.75 V of Vsg against a body-biased threshold of about the same. The nfet half is off at that corner too, because its source is 0.87 V above its body. The pfet half now sits in its own well tied to the gate node, and at W = 20 um it gives 0.9 kohm (R1/25) at ss_cold.
 
+## R1*Cgs short of 0.8 ns
+
+The first unit had R1 of 16 kohm, sized against the 55 fF of the whole gate node. The unit bench showed R1*Cgs of only 0.61 ns at tt, because the device's own Cgs is 38 fF and the rest is gate-to-bulk and switch capacitance. R1 is now 21 kohm, which gives 0.80 ns and raises the boost at code 1111111 by about 0.5 dB at every corner.
+
 ## Bleeder removed from the equalizer
 
 The planned pfet_01v8 bleeder, carrying three quarters of each side's current, failed two ways. At ff, 125 C and 1.62 V the unit Vsg falls to 0.17 to 0.33 V, and a bleeder with a Vdsat of 0.1 V at 0.5 mA needs about 500 um of pfet_01v8 and puts some 250 fF on each output. On a long run of equal bits the pair's current on one side drops below the bleeder current, the units starve and the bleeder pulls that output toward vdd. The units now carry the whole side current (125 uA each), and a degeneration resistor between the two tails keeps every unit above 80 uA with 300 mVppd held on the input.
