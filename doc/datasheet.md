@@ -18,7 +18,7 @@ The StrongARM slicer samples on the rising clk edge, and an SR latch holds the d
 
 ![Gain from the equalizer input to the slicer input at tt for every code](img/ac_codes.png)
 
-The ac bench at tt, with the slicer as load. The dashed line marks 625 MHz.
+The ac bench at tt, with the slicer as load. The dashed line marks 625 MHz. Both plots are made by `make plots` (doc/plots.tcl) from the runs at tt.
 
 ![Eye at the slicer input at tt, PRBS7 through the 10 dB channel at the best code](img/eye_tt.png)
 
@@ -30,23 +30,24 @@ Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, res and cap high), ss_cold (1.
 
 | row | unit | tt | ss_hot | ss_cold | ff_cold | ff, 125 C, 1.62 V |
 |---|---|---|---|---|---|---|
-| boost | dB | 10.26 | 10.13 | 11.33 | 9.854 | 7.845 |
-| gain_spread | dB | 0.0003 | 0.0004 | 0.0004 | 0.0002 | |
+| boost | dB | 10.71 | 10.36 | 11.75 | 10.52 | 8.175 |
+| gain_spread | dB | 0.0005 | 0.0006 | 0.0006 | 0.0003 | |
 | coupling_corner | MHz | 0.3962 | 0.3022 | 0.3302 | 0.5224 | |
 | prbs errors | errors | 0 | 0 | 0 | 0 | 0 |
-| eye | mV | 541.6 | 598.3 | 563.7 | 449.1 | |
+| eye | mV | 561.4 | 556.3 | 581.5 | 455.8 | |
+| eye at 1.5 Gb/s | mV | | 497.6 | 576.0 | | |
 | power | mW | 11.83 | | | | |
 | code0_boost | dB | -0.08 | -0.24 | 0.51 | 0.03 | -0.55 |
-| boost_step | dB | 0.929 | 0.917 | 0.937 | 0.923 | |
+| boost_step | dB | 0.940 | 0.923 | 0.951 | 0.940 | |
 | unit_current | uA | 86.5 | 86.7 | 86.0 | 85.0 | 81.0 |
 | eq_tail_margin | V | 0.273 | 0.133 | 0.113 | 0.419 | |
 | pa_tail_margin | V | 0.476 | 0.315 | 0.097 | 0.683 | |
-| switch_resistance (Ron/R1) | | 0.020 | 0.026 | 0.047 | 0.015 | |
+| switch_resistance (Ron/R1) | | 0.015 | 0.020 | 0.036 | 0.011 | |
 | slicer_delay | ps | 144.2 | 199.8 | 179.6 | 111.7 | |
 | bias branches | uA | 49.65 | 49.44 | 48.43 | 49.95 | |
 | channel_loss | dB | 9.985 | 9.843 | 9.901 | 10.13 | |
 
-The input-referred offset of the chain is 7.09 mV 1-sigma over the 30 fixed-seed mismatch samples at tt, against 8 mV. The eye at 1.5 Gb/s is 551 mV at ss_hot.
+The input-referred offset of the chain is 7.09 mV 1-sigma over the 30 fixed-seed mismatch samples at tt, against 8 mV. 
 
 ## Limits of this revision
 
