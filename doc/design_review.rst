@@ -77,7 +77,7 @@ Second review cases
      - Switches that never close leave every code peaking. The boost and gain-spread rows still pass.
      - high
      - Code 0000000 must stay flat and every code must add boost.
-     - ac bench prints code0_boost_db and boost_step_db, with rows code0_boost and boost_step at every corner. The planted fault swapped_switch_polarity must fail code0_boost.
+     - ac bench prints code0_boost_db and boost_step_db, with rows code0_boost and boost_step at every corner. The planted fault swapped_switch_polarity must fail code0_boost. A run at ss_cold on a copy with every switch gate tied off met the locked boost and gain_spread rows and missed both of these rows.
    * - 3
      - At ff, 125 C, 1.62 V the unit Vsg is smallest and a bleeder sized for ss_cold enters triode.
      - medium
