@@ -19,7 +19,7 @@ signoff:
 check: test
 	@status=0; signoff run $(CONFIG) | tee build/signoff.log || status=$$?; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
-	if grep -q -E '^SIGNOFF (FAIL|ERROR)' build/signoff.log; then exit 1; fi; \
+	if ! grep -q -E '^SIGNOFF (PASS|OPEN)' build/signoff.log; then exit 1; fi; \
 	exit $$status
 
 # needs gnuplot (Debian package gnuplot-nox) and the ac and prbs runs at tt

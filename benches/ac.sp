@@ -168,7 +168,6 @@ let g6 = abs(v(outp6) - v(outn6))
 let g7 = abs(v(outp7) - v(outn7))
 write ac_codes.raw g0 g1 g2 g3 g4 g5 g6 g7
 meas ac dc0 find g0 at=1e6
-meas ac dc0 find g0 at=1e6
 meas ac ny0 find g0 at=625e6
 meas ac dc1 find g1 at=1e6
 meas ac ny1 find g1 at=625e6

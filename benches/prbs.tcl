@@ -163,6 +163,7 @@ set candidates [list [lindex $ranked 0 0] [lindex $ranked 1 0]]
 # TRANSIENTS
 # The source idles at zero differential through the operating point, so the coupling
 # capacitors start empty, and one pattern preconditions the chain before the counted bits.
+
 # Both sides sit at the common mode until t0, then step to the first bit
 proc idle {points high low} {
     global t0 rise bits sourceCommon
@@ -280,13 +281,15 @@ foreach edge [dict get $counted edges] {
     }
     lappend expected [lindex $bits $index]
 }
-set undecided [llength [lsearch -all $decided x]]
-set decided [lmap bit $decided {expr {$bit eq "x" ? 1 - [lindex $expected 0] : $bit}}]
-set errors [expr {[prbs::count_errors $expected $decided] + 0}]
 if {[llength $expected] != $countedBits} {
     puts stderr "prbs: [llength $expected] decisions fall in the counted bits, expected $countedBits"
     exit 1
 }
+
+# an output between the logic levels counts as a wrong decision
+set undecided [llength [lsearch -all $decided x]]
+set decided [lmap bit $decided want $expected {expr {$bit eq "x" ? 1 - $want : $bit}}]
+set errors [prbs::count_errors $expected $decided]
 
 set supply [rawfile::vector $raw i(supply)]
 set slicer [rawfile::vector $raw slicerdiff]

@@ -33,15 +33,15 @@ xun7 outn code7 codeb7 vdd vss eq_unit
 
 * FIXED UNITS
 * Unit 8 of each side keeps a 7 kohm gate resistor. Its zero near 420 MHz cancels the droop of
-* the output pole, so code 0000000 stays flat at 625 MHz. The switch devices stay as dummies.
+* the output pole, so code 0000000 stays flat at 625 MHz. Its switch is held open as a dummy.
 xfixp outp gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xfixrp gatep outp vss sky130_fd_pr__res_high_po w=0.35 l=6
-xfixsnp outp vss outp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfixspp outp vdd outp outp sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xfixsnp gatep vss outp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfixspp gatep vdd outp gatep sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9
 xfixn outn gaten vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xfixrn gaten outn vss sky130_fd_pr__res_high_po w=0.35 l=6
-xfixsnn outn vss outn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfixspn outn vdd outn outn sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xfixsnn gaten vss outn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfixspn gaten vdd outn gaten sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9
 
 * CODE INVERTERS
 xinvn1 codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -2,7 +2,20 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools rawfile.tcl]
-set cases [file join $root tests cases]
+
+# RAW FILES
+# ngspice writes the reader's inputs afresh from tests/cases/make_raw.sp into build/, so no
+# simulator output is kept in the repository. A failed run stops the file, which counts as failed.
+set cases [file join $root build tests raw]
+file delete -force $cases
+file mkdir $cases
+file copy [file join $root tests cases make_raw.sp] $cases
+exec sh -c {cd "$1" && ngspice -b make_raw.sp > make_raw.log 2>&1} rawfile $cases
+foreach name {rc_ac_ascii.raw rc_tran_ascii.raw rc_tran_binary.raw rc_two_plots.raw} {
+    if {![file exists [file join $cases $name]]} {
+        error "make_raw.sp wrote no $name, see [file join $cases make_raw.log]"
+    }
+}
 
 proc caseText {name} {
     set channel [open [file join $::cases $name] rb]

@@ -1,4 +1,4 @@
-* Writes the raw files of the reader tests into this folder; rerun with: cd tests/cases && ngspice -b make_raw.sp
+* Writes the raw files of the reader tests; tests/rawfile.test runs it in build/tests/raw before its tests
 v1 in 0 pwl(0 0 1n 0 1.1n 1) ac 1
 r1 in out 1k
 c1 out 0 1p
