@@ -22,23 +22,23 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## Results
 
-Figures from `signoff run signoff/seiche_boost.toml` in the CI run of this revision (CI wall time 240 s on 8 cores). Every figure comes from the schematic with estimated wire loads. The core is not drawn yet, so the rows marked E in the specification are judged on the schematic too.
+Figures from `signoff run signoff/seiche_boost.toml` in the CI run of this revision (CI wall time 263 s on 8 cores). Every figure comes from the schematic with estimated wire loads. The core is not drawn yet, so the rows marked E in the specification are judged on the schematic too.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| boost at 625 MHz, code 1111111 | at least 6 dB | 10.36 dB | ss_hot | met |
+| boost at 625 MHz, code 1111111 | at least 6 dB | 10.42 dB | ss_hot | met |
 | DC gain spread over the codes | at most 1 dB | 0.0006 dB | ss_hot | met |
 | coupling corner | at most 1 MHz | 0.52 MHz | ff_cold | met |
 | PRBS7 errors at tt | 0 | 0 | tt | met |
 | PRBS7 errors at every corner | 0 | 0 | all four | met |
-| eye at the slicer input | at least 100 mV | 456 mV | ff_cold | met |
+| eye at the slicer input | at least 100 mV | 454 mV | ff_cold | met |
 | input-referred offset, 1-sigma of 30 samples | at most 8 mV | 7.09 mV | tt | met |
 | supply power | at most 16 mW | 11.8 mW | tt | met |
-| eye at 1.5 Gb/s (stretch) | at least 60 mV | 498 mV | ss_hot | met |
+| eye at 1.5 Gb/s (stretch) | at least 60 mV | 473 mV | ss_cold | met |
 | model boost error | at most 1 dB | | | pending, no model yet |
 | adaptation bench, reset, route, setup and hold | | | | pending, no logic yet |
 
-The project's own rows add code 0000000 flatness (within 1 dB at 625 MHz, worst 0.51 dB at ss_cold), the smallest boost step between codes (at least 0.3 dB, worst 0.92 dB), the smallest unit current with 300 mVppd held on the input (at least 40 uA, worst 85 uA), both tail margins, the switch resistance against R1, the slicer's errors and delay, the bias branches and the bench channel's loss. Boost, code 0000000 flatness, unit current and PRBS7 errors are also held at ff, 125 C and 1.62 V. The full table is in doc/datasheet.md.
+The project's own rows add code 0000000 flatness (within 1 dB at 625 MHz, worst 0.66 dB at ss_cold), the smallest boost step between codes (at least 0.3 dB, worst 0.92 dB), the smallest unit current with 300 mVppd held on the input (at least 40 uA, worst 85 uA), both tail margins, the switch resistance against R1, the slicer's errors and delay, the bias branches and the bench channel's loss. Boost, code 0000000 flatness, unit current and PRBS7 errors are also held at ff, 125 C and 1.62 V. The full table is in doc/datasheet.md.
 
 ## Ports
 

@@ -8,7 +8,7 @@ Every figure on this page comes from the schematic, with junction areas and esti
 
 The termination puts 50 ohm per side on the pads and couples the signal through 4 pF to the equalizer input, which 100 kohm resistors bias at 0.6 vdd. The high-pass corner is 0.3 to 0.52 MHz.
 
-The equalizer is an nfet_01v8_lvt pair with two 1 mA tails and a 300 ohm degeneration resistor between them. Each side is loaded by eight pfet_01v8_lvt units of 125 uA. A unit has a 21 kohm res_high_po resistor from gate to drain, so its impedance rises from 1/gm at DC toward R1 above its zero near 140 MHz (R1*Cgs is 0.80 ns at tt). A transmission gate across R1 makes the unit a diode of the same gm. No DC current flows in R1, so the DC gain does not depend on the code (spread below 0.001 dB). Code k high makes unit k peak. The eighth unit of each side keeps a 7 kohm gate resistor whose zero offsets the output pole, so code 0000000 stays within 0.55 dB of flat at 625 MHz.
+The equalizer is an nfet_01v8_lvt pair with two 1 mA tails and a 300 ohm degeneration resistor between them. Each side is loaded by eight pfet_01v8_lvt units of 125 uA. A unit has a 21 kohm res_high_po resistor from gate to drain, so its impedance rises from 1/gm at DC toward R1 above its zero near 140 MHz (R1*Cgs is 0.80 ns at tt). A transmission gate across R1 makes the unit a diode of the same gm. No DC current flows in R1, so the DC gain does not depend on the code (spread below 0.001 dB). Code k high makes unit k peak. The eighth unit of each side keeps a 7 kohm gate resistor whose zero offsets the output pole, so code 0000000 stays within 0.66 dB of flat at 625 MHz.
 
 The degeneration sets the equalizer's A0 near 0.56, so a long run of equal bits (300 mVppd on the input) leaves every unit above 80 uA. The post-amplifier, an nfet_01v8_lvt pair with 700 ohm res_high_po loads and a 1 mA tail, makes up the gain. Two 1.5 mA followers drive the monitor pins.
 
@@ -30,15 +30,15 @@ Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, res and cap high), ss_cold (1.
 
 | row | unit | tt | ss_hot | ss_cold | ff_cold | ff, 125 C, 1.62 V |
 |---|---|---|---|---|---|---|
-| boost | dB | 10.71 | 10.36 | 11.75 | 10.52 | 8.175 |
+| boost | dB | 10.94 | 10.42 | 12.31 | 10.89 | 8.258 |
 | gain_spread | dB | 0.0005 | 0.0006 | 0.0006 | 0.0003 | |
 | coupling_corner | MHz | 0.3962 | 0.3022 | 0.3302 | 0.5224 | |
 | prbs errors | errors | 0 | 0 | 0 | 0 | 0 |
-| eye | mV | 561.4 | 556.3 | 581.5 | 455.8 | |
-| eye at 1.5 Gb/s | mV | | 497.6 | 576.0 | | |
-| power | mW | 11.83 | | | | |
-| code0_boost | dB | -0.08 | -0.24 | 0.51 | 0.03 | -0.55 |
-| boost_step | dB | 0.940 | 0.923 | 0.951 | 0.940 | |
+| eye | mV | 530.7 | 553.5 | 580.4 | 454.3 | |
+| eye at 1.5 Gb/s | mV | | 493.7 | 473.1 | | |
+| power | mW | 11.84 | | | | |
+| code0_boost | dB | -0.03 | -0.23 | 0.66 | 0.12 | -0.53 |
+| boost_step | dB | 0.947 | 0.925 | 0.969 | 0.951 | |
 | unit_current | uA | 86.5 | 86.7 | 86.0 | 85.0 | 81.0 |
 | eq_tail_margin | V | 0.273 | 0.133 | 0.113 | 0.419 | |
 | pa_tail_margin | V | 0.476 | 0.315 | 0.097 | 0.683 | |
