@@ -1,26 +1,49 @@
+SHELL := /bin/bash
 CONFIG := signoff/seiche_boost.toml
+CONFIGS := signoff/seiche_boost.toml signoff/eq_core.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main test prbs ac signoff check plots table
+.PHONY: main test prbs ac layout signoff check crossings plots table
 
 main: prbs test
 
 test:
 	tclsh tests/run.tcl
 
-prbs:
+prbs: layout
 	signoff sim $(CONFIG) prbs --corner tt
 
-ac:
+ac: layout
 	signoff sim $(CONFIG) ac --corner tt
 
-signoff:
+layout:
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/eq_core.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s build/layout/eq_core.gds
+
+signoff: layout
 	signoff run $(CONFIG)
 
-check: test
-	@status=0; signoff run $(CONFIG) | tee build/signoff.log || status=$$?; \
+# Each configuration's verdict is its last line, and signoff's own exit status is kept.
+check: test layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config | tee build/$$name.log; \
+	    code=$${PIPESTATUS[0]}; \
+	    verdict=$$(tail -n 1 build/$$name.log); \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "$$config: no passing verdict"; status=1 ;; \
+	    esac; \
+	    [ $$code -eq 0 ] || status=$$code; \
+	done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
-	if ! grep -q -E '^SIGNOFF (PASS|OPEN)' build/signoff.log; then exit 1; fi; \
 	exit $$status
+
+# passives against transistors, outside CI
+crossings:
+	signoff run crossings/crossings.toml
 
 # needs gnuplot (Debian package gnuplot-nox) and the ac and prbs runs at tt
 plots: ac prbs

@@ -2,6 +2,7 @@ Equalizer and post-amplifier AC response over the boost codes
 
 .option num_threads=1
 .include cells/eq_core.spice
+.include cells/slicer.spice
 .include cells/wire_loads.spice
 
 * SUPPLY AND COMMON MODE
@@ -19,7 +20,7 @@ ipa0 vdd bpa0 50u
 imon0 vdd bmon0 50u
 xcore0 inp0 inn0 0 0 0 0 0 0 0 beq0 bpa0 bmon0 outp0 outn0 monp0 monn0 vdd 0 eq_core
 xslice0 outp0 outn0 0 dout0 doutb0 vdd 0 slicer
-xwires0 inp0 inn0 xcore0.eqp xcore0.eqn outp0 outn0 monp0 monn0 0 wire_loads
+xwires0 inp0 inn0 outp0 outn0 monp0 monn0 0 wire_loads
 cmonp0 monp0 0 0.5p
 cmonn0 monn0 0 0.5p
 
@@ -33,7 +34,7 @@ ipa1 vdd bpa1 50u
 imon1 vdd bmon1 50u
 xcore1 inp1 inn1 hi 0 0 0 0 0 0 beq1 bpa1 bmon1 outp1 outn1 monp1 monn1 vdd 0 eq_core
 xslice1 outp1 outn1 0 dout1 doutb1 vdd 0 slicer
-xwires1 inp1 inn1 xcore1.eqp xcore1.eqn outp1 outn1 monp1 monn1 0 wire_loads
+xwires1 inp1 inn1 outp1 outn1 monp1 monn1 0 wire_loads
 cmonp1 monp1 0 0.5p
 cmonn1 monn1 0 0.5p
 
@@ -47,7 +48,7 @@ ipa2 vdd bpa2 50u
 imon2 vdd bmon2 50u
 xcore2 inp2 inn2 hi hi 0 0 0 0 0 beq2 bpa2 bmon2 outp2 outn2 monp2 monn2 vdd 0 eq_core
 xslice2 outp2 outn2 0 dout2 doutb2 vdd 0 slicer
-xwires2 inp2 inn2 xcore2.eqp xcore2.eqn outp2 outn2 monp2 monn2 0 wire_loads
+xwires2 inp2 inn2 outp2 outn2 monp2 monn2 0 wire_loads
 cmonp2 monp2 0 0.5p
 cmonn2 monn2 0 0.5p
 
@@ -61,7 +62,7 @@ ipa3 vdd bpa3 50u
 imon3 vdd bmon3 50u
 xcore3 inp3 inn3 hi hi hi 0 0 0 0 beq3 bpa3 bmon3 outp3 outn3 monp3 monn3 vdd 0 eq_core
 xslice3 outp3 outn3 0 dout3 doutb3 vdd 0 slicer
-xwires3 inp3 inn3 xcore3.eqp xcore3.eqn outp3 outn3 monp3 monn3 0 wire_loads
+xwires3 inp3 inn3 outp3 outn3 monp3 monn3 0 wire_loads
 cmonp3 monp3 0 0.5p
 cmonn3 monn3 0 0.5p
 
@@ -75,7 +76,7 @@ ipa4 vdd bpa4 50u
 imon4 vdd bmon4 50u
 xcore4 inp4 inn4 hi hi hi hi 0 0 0 beq4 bpa4 bmon4 outp4 outn4 monp4 monn4 vdd 0 eq_core
 xslice4 outp4 outn4 0 dout4 doutb4 vdd 0 slicer
-xwires4 inp4 inn4 xcore4.eqp xcore4.eqn outp4 outn4 monp4 monn4 0 wire_loads
+xwires4 inp4 inn4 outp4 outn4 monp4 monn4 0 wire_loads
 cmonp4 monp4 0 0.5p
 cmonn4 monn4 0 0.5p
 
@@ -89,7 +90,7 @@ ipa5 vdd bpa5 50u
 imon5 vdd bmon5 50u
 xcore5 inp5 inn5 hi hi hi hi hi 0 0 beq5 bpa5 bmon5 outp5 outn5 monp5 monn5 vdd 0 eq_core
 xslice5 outp5 outn5 0 dout5 doutb5 vdd 0 slicer
-xwires5 inp5 inn5 xcore5.eqp xcore5.eqn outp5 outn5 monp5 monn5 0 wire_loads
+xwires5 inp5 inn5 outp5 outn5 monp5 monn5 0 wire_loads
 cmonp5 monp5 0 0.5p
 cmonn5 monn5 0 0.5p
 
@@ -103,7 +104,7 @@ ipa6 vdd bpa6 50u
 imon6 vdd bmon6 50u
 xcore6 inp6 inn6 hi hi hi hi hi hi 0 beq6 bpa6 bmon6 outp6 outn6 monp6 monn6 vdd 0 eq_core
 xslice6 outp6 outn6 0 dout6 doutb6 vdd 0 slicer
-xwires6 inp6 inn6 xcore6.eqp xcore6.eqn outp6 outn6 monp6 monn6 0 wire_loads
+xwires6 inp6 inn6 outp6 outn6 monp6 monn6 0 wire_loads
 cmonp6 monp6 0 0.5p
 cmonn6 monn6 0 0.5p
 
@@ -117,46 +118,16 @@ ipa7 vdd bpa7 50u
 imon7 vdd bmon7 50u
 xcore7 inp7 inn7 hi hi hi hi hi hi hi beq7 bpa7 bmon7 outp7 outn7 monp7 monn7 vdd 0 eq_core
 xslice7 outp7 outn7 0 dout7 doutb7 vdd 0 slicer
-xwires7 inp7 inn7 xcore7.eqp xcore7.eqn outp7 outn7 monp7 monn7 0 wire_loads
+xwires7 inp7 inn7 outp7 outn7 monp7 monn7 0 wire_loads
 cmonp7 monp7 0 0.5p
 cmonn7 monn7 0 0.5p
 
 .control
 set num_threads=1
 op
-let eq_out_cm_v = (v(xcore0.eqp) + v(xcore0.eqn)) / 2
 let pa_out_cm_v = (v(outp0) + v(outn0)) / 2
 let mon_cm_v = (v(monp0) + v(monn0)) / 2
-let eq_tail_margin_v = v(xcore0.xeq.sp) - @m.xcore0.xeq.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
-let pa_tail_margin_v = v(xcore0.xpa.tail) - @m.xcore0.xpa.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-let mon_sink_margin_v = v(monp0) - @m.xcore0.xpa.xsinkp.msky130_fd_pr__nfet_01v8[vdsat]
-let eq_tail_vdsat_v = @m.xcore0.xeq.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
-let pa_tail_vdsat_v = @m.xcore0.xpa.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-print eq_out_cm_v pa_out_cm_v mon_cm_v eq_tail_margin_v pa_tail_margin_v mon_sink_margin_v eq_tail_vdsat_v pa_tail_vdsat_v
-
-* LARGE SIGNAL
-* A long run puts the full 300 mVppd on the input. The side that loses current must keep
-* every unit conducting, so the smallest unit current is taken at both polarities.
-alter vsp0 dc=0.075
-alter vsn0 dc=-0.075
-op
-let low_a = @m.xcore0.xeq.xinn.msky130_fd_pr__nfet_01v8_lvt[id] / 8
-let high_a = @m.xcore0.xeq.xinp.msky130_fd_pr__nfet_01v8_lvt[id] / 8
-let swing_a = abs(v(xcore0.eqp) - v(xcore0.eqn))
-set s_low_a = "$&low_a"
-set s_high_a = "$&high_a"
-set s_swing_a = "$&swing_a"
-alter vsp0 dc=-0.075
-alter vsn0 dc=0.075
-op
-let low_b = @m.xcore0.xeq.xinp.msky130_fd_pr__nfet_01v8_lvt[id] / 8
-let high_b = @m.xcore0.xeq.xinn.msky130_fd_pr__nfet_01v8_lvt[id] / 8
-let unit_min_ua = 1e6 * min($s_low_a, low_b)
-let unit_max_ua = 1e6 * max($s_high_a, high_b)
-let eq_swing_mv = 1000 * max($s_swing_a, abs(v(xcore0.eqp) - v(xcore0.eqn)))
-print unit_min_ua unit_max_ua eq_swing_mv
-alter vsp0 dc=0
-alter vsn0 dc=0
+print pa_out_cm_v mon_cm_v
 ac dec 40 1e5 1e10
 let g0 = abs(v(outp0) - v(outn0))
 let g1 = abs(v(outp1) - v(outn1))

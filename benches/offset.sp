@@ -2,6 +2,8 @@ Input-referred offset of the chain from the equalizer input
 
 .option num_threads=1
 .include cells/eq_core.spice
+.include cells/slicer.spice
+.include cells/bias.spice
 .include cells/wire_loads.spice
 
 * SUPPLY, BIAS AND CLOCK
@@ -17,13 +19,15 @@ rclk clksrc clk 50
 * mean of the two switching points cancels both the slicer's hysteresis and the chain's delay.
 vrp rampp vcm pwl(0 -15m 2n -15m 82n 15m 162n -15m)
 vrn rampn vcm pwl(0 15m 2n 15m 82n -15m 162n 15m)
-rsp rampp inp 50
-rsn rampn inn 50
+vshiftp rampp shiftp 0
+vshiftn rampn shiftn 0
+rsp shiftp inp 50
+rsn shiftn inn 50
 
 * CHAIN, CODE 0000000
 xcore inp inn 0 0 0 0 0 0 0 beq bpa bmon pap pan monp monn vdd 0 eq_core
 xslicer pap pan clk dout doutb vdd 0 slicer
-xwires inp inn xcore.eqp xcore.eqn pap pan monp monn 0 wire_loads
+xwires inp inn pap pan monp monn 0 wire_loads
 cmonp monp 0 0.5p
 cmonn monn 0 0.5p
 cdout dout 0 10f
@@ -31,6 +35,25 @@ cdoutb doutb 0 10f
 
 .control
 set num_threads=1
+
+* CORE SHARE
+* The ramp starts at -30 mV, so two DC shifts put 0 and +10 mV on the input. The core's own
+* offset is the input that zeroes its output, from the same mismatch draw as the ramp below.
+alter vshiftp dc=-15m
+alter vshiftn dc=15m
+op
+let out_zero = v(pap) - v(pan)
+set s_out_zero = "$&out_zero"
+alter vshiftp dc=-20m
+alter vshiftn dc=20m
+op
+let core_gain = (v(pap) - v(pan) - $s_out_zero) / 10m
+let core_offset_mv = -1000 * $s_out_zero / core_gain
+set s_core_offset = "$&core_offset_mv"
+set s_core_gain = "$&core_gain"
+alter vshiftp dc=0
+alter vshiftn dc=0
+
 tran 5p 162n 0 10p
 let vin = v(inp) - v(inn)
 let half = v(vdd) / 2
@@ -40,6 +63,9 @@ meas tran v_up find vin at=t_up
 meas tran v_down find vin at=t_down
 let offset_mv = 1000 * (v_up + v_down) / 2
 let hysteresis_mv = 1000 * (v_up - v_down)
-print offset_mv hysteresis_mv
+let core_offset_mv = $s_core_offset
+let slicer_share_mv = offset_mv - core_offset_mv
+let core_gain = $s_core_gain
+print offset_mv hysteresis_mv core_offset_mv slicer_share_mv core_gain
 .endc
 .end

@@ -2,7 +2,7 @@
 
 * TAIL MIRROR
 * 50 uA reference, 1:20 to each tail, Vdsat near 0.1 V for room at ss_cold
-xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=24.32 ps=32.9
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xtailp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=439.9 ps=461.9
 xtailn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=439.9 ps=461.9
 
@@ -13,7 +13,7 @@ xinn outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=12
 
 * DEGENERATION
 * Lowers A0 so that a full 300 mVppd input never starves one side's units
-xrdeg sp sn vss sky130_fd_pr__res_high_po w=4 l=2.5
+xrdeg sp sn vss sky130_fd_pr__res_high_po w=5.73 l=1
 
 * SWITCHED UNITS
 xup1 outp code1 codeb1 vdd vss eq_unit

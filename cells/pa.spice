@@ -2,7 +2,7 @@
 
 * TAIL MIRROR
 * 50 uA reference, 1:20 to a 1 mA tail
-xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=24.32 ps=32.9
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=439.9 ps=461.9
 
 * INPUT PAIR
@@ -12,12 +12,12 @@ xinn outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=
 
 * LOADS
 * About 700 ohm, 0.36 V drop at tt
-xrlp outp vdd vss sky130_fd_pr__res_high_po w=2 l=3.1
-xrln outn vdd vss sky130_fd_pr__res_high_po w=2 l=3.1
+xrlp outp vdd vss sky130_fd_pr__res_high_po w=5.73 l=11.1
+xrln outn vdd vss sky130_fd_pr__res_high_po w=5.73 l=11.1
 
 * MONITOR FOLLOWERS
 * 1.5 mA each slews 0.5 pF at 3 V/ns
-xmref ibias_mon ibias_mon vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=12.58 ps=25.16
+xmref ibias_mon ibias_mon vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfolp vdd outp monp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=113.9 ps=125.3
 xfoln vdd outn monn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=113.9 ps=125.3
 xsinkp monp ibias_mon vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=329.9 ps=351.9

@@ -7,6 +7,5 @@ xcore eqinp eqinn code1 code2 code3 code4 code5 code6 code7 ibias_eq ibias_pa ib
 xslicer pap pan clk dout doutb vdd vss slicer
 
 * WIRE LOADS
-* The core's inner nets are reached by their hierarchical names.
-xwires eqinp eqinn xcore.eqp xcore.eqn pap pan monp monn vss wire_loads
+xwires eqinp eqinn pap pan monp monn vss wire_loads
 .ends

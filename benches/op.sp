@@ -1,0 +1,67 @@
+Equalizer and post-amplifier operating point, tail margins and unit current under full input
+
+.option num_threads=1
+.include cells/eq_unit.spice
+.include cells/eq.spice
+.include cells/pa.spice
+.include cells/slicer.spice
+.include cells/wire_loads.spice
+
+* The drawn core's extraction renames its inner nets and devices, so this deck builds the core
+* from the schematics of eq and pa to read their tail and unit operating points.
+
+* SUPPLY AND COMMON MODE
+vd vdd 0 {vdd}
+vcm vcm 0 {0.6*vdd}
+
+* SOURCE AND BIAS
+vsp srcp vcm dc 0
+vsn srcn vcm dc 0
+rsp srcp inp 50
+rsn srcn inn 50
+ieq vdd beq 50u
+ipa vdd bpa 50u
+imon vdd bmon 50u
+
+* CORE AT CODE 0000000
+xeq inp inn eqp eqn 0 0 0 0 0 0 0 beq vdd 0 eq
+xpa eqp eqn outp outn monp monn bpa bmon vdd 0 pa
+xslice outp outn 0 dout doutb vdd 0 slicer
+xwires inp inn outp outn monp monn 0 wire_loads
+
+.control
+set num_threads=1
+op
+let eq_out_cm_v = (v(eqp) + v(eqn)) / 2
+let pa_out_cm_v = (v(outp) + v(outn)) / 2
+let mon_cm_v = (v(monp) + v(monn)) / 2
+let eq_tail_margin_v = v(xeq.sp) - @m.xeq.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
+let pa_tail_margin_v = v(xpa.tail) - @m.xpa.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let mon_sink_margin_v = v(monp) - @m.xpa.xsinkp.msky130_fd_pr__nfet_01v8[vdsat]
+let eq_tail_vdsat_v = @m.xeq.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
+let pa_tail_vdsat_v = @m.xpa.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+print eq_out_cm_v pa_out_cm_v mon_cm_v eq_tail_margin_v pa_tail_margin_v mon_sink_margin_v eq_tail_vdsat_v pa_tail_vdsat_v
+
+* LARGE SIGNAL
+* A long run puts the full 300 mVppd on the input. The side that loses current must keep
+* every unit conducting, so the smallest unit current is taken at both polarities.
+alter vsp dc=0.075
+alter vsn dc=-0.075
+op
+let low_a = @m.xeq.xinn.msky130_fd_pr__nfet_01v8_lvt[id] / 8
+let high_a = @m.xeq.xinp.msky130_fd_pr__nfet_01v8_lvt[id] / 8
+let swing_a = abs(v(eqp) - v(eqn))
+set s_low_a = "$&low_a"
+set s_high_a = "$&high_a"
+set s_swing_a = "$&swing_a"
+alter vsp dc=-0.075
+alter vsn dc=0.075
+op
+let low_b = @m.xeq.xinp.msky130_fd_pr__nfet_01v8_lvt[id] / 8
+let high_b = @m.xeq.xinn.msky130_fd_pr__nfet_01v8_lvt[id] / 8
+let unit_min_ua = 1e6 * min($s_low_a, low_b)
+let unit_max_ua = 1e6 * max($s_high_a, high_b)
+let eq_swing_mv = 1000 * max($s_swing_a, abs(v(eqp) - v(eqn)))
+print unit_min_ua unit_max_ua eq_swing_mv
+.endc
+.end
