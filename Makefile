@@ -3,7 +3,7 @@ CONFIG := signoff/seiche_boost.toml
 CONFIGS := signoff/seiche_boost.toml signoff/eq_core.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main test prbs ac layout signoff check crossings plots table
+.PHONY: main test prbs ac layout layout-png signoff check crossings plots table
 
 main: prbs test
 
@@ -20,6 +20,10 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/eq_core.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	test -s build/layout/eq_core.gds
+
+# needs the klayout module of $(PYTHON_EXE)
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py
 
 signoff: layout
 	signoff run $(CONFIG)

@@ -78,7 +78,7 @@ proc simulate {name deck} {
 proc includes {} {
     global env root
     set lines [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-    foreach file {cells/eq_core.spice cells/wire_loads.spice cells/seiche_boost.spice benches/channel.spice} {
+    foreach file {cells/wire_loads.spice cells/seiche_boost.spice benches/channel.spice} {
         lappend lines ".include [file join $root $file]"
     }
     join $lines \n

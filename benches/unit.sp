@@ -1,6 +1,7 @@
 Equalizer unit switch resistance
 
 .option num_threads=1
+.include cells/eq_unit.spice
 vd vdd 0 {vdd}
 
 * UNITS IN THE FOUR SWITCH STATES

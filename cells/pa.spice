@@ -7,13 +7,13 @@ xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9
 
 * INPUT PAIR
 * gm/Id near 17 at 0.5 mA a side, moderate inversion to keep Vgs low at ss_cold
-xinp outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=12.76 pd=90.32 ps=98.32
-xinn outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=12.76 pd=90.32 ps=98.32
+xinp outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=9.57 pd=67.74 ps=73.74
+xinn outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=9.57 pd=67.74 ps=73.74
 
 * LOADS
 * About 700 ohm, 0.36 V drop at tt
-xrlp outp vdd vss sky130_fd_pr__res_high_po w=5.73 l=11.1
-xrln outn vdd vss sky130_fd_pr__res_high_po w=5.73 l=11.1
+xrlp outp vdd vss sky130_fd_pr__res_high_po w=5.73 l=9
+xrln outn vdd vss sky130_fd_pr__res_high_po w=5.73 l=9
 
 * MONITOR FOLLOWERS
 * 1.5 mA each slews 0.5 pF at 3 V/ns

@@ -49,7 +49,7 @@ Findings on the plan
      - Boost margin at ff_cold is thin with R1 at the low end of its range.
      - medium
      - R1*Cgs of 0.80 ns at tt (21 kohm against 38 fF of Cgs).
-     - The unit bench prints r1_cgs_ns at every corner. Boost row at ff_cold. The crossing of passives against transistors (ff with res high, ss with res low) has not been run yet.
+     - The unit bench prints r1_cgs_ns at every corner. Boost row at ff_cold and ff_hot on the extracted core. The crossings of passives against transistors run outside CI (``make crossings``), recorded in the crossings note.
    * - R8
      - The CI budget ignored settling and the code search.
      - medium
@@ -82,9 +82,49 @@ Second review cases
      - At ff, 125 C, 1.62 V the unit Vsg is smallest and a bleeder sized for ss_cold enters triode.
      - medium
      - The bleeder was removed. The fixed unit keeps a 7 kohm gate resistor, because the first cut drooped 1.15 dB at code 0000000 at this crossing.
-     - Rows boost_fast_hot, code0_fast_hot, unit_current_fast_hot and prbs_fast_hot at ff, 125 C, 1.62 V.
+     - The ff_hot corner (ff, 1.62 V, 125 C, res and cap low) of the sign-off configuration, where every row is held on the extracted core.
    * - 4
      - The adaptation's error slicer has a fixed threshold. A part whose signal level differs from it gets a constant error sign, and the code never moves.
      - high
      - A data-level loop must set the error threshold, and both loops update only when the current decision is one. The adaptation bench must run with the models of every corner.
      - Not built yet. The rule is on the pending list with the adaptation's cells.
+
+Review of the drawing plan
+--------------------------
+
+A second review read the plan for drawing the core, the as-built cells and benches and the sign-off tool's documentation. Its five cases and what covers them now are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - The offset target of 5.5 mV cannot be met by resizing the slicer, because the core alone was about 6.1 mV (A0 of 0.56, post-amplifier loads at w = 2).
+     - high
+     - A0 raised to about 0.9 by a 130 ohm degeneration resistor (w = 5.73, l = 1), post-amplifier loads at w = 5.73. The narrower post-amplifier pair (60 um) came later, for flatness on the extraction.
+     - Row offset on the extracted core, with rows offset_core and offset_slicer printing each block's share over the same 30 samples. Two more seeds and two more corners were run once outside CI and are in the datasheet.
+   * - D2
+     - The benches read the core's inner nets and devices, which the flat extraction renames, and the PRBS bench included the core's schematic after the netlist.
+     - high
+     - The ac and offset benches read the core's ports only. The operating-point rows moved to the op bench, which builds the core from the schematics of eq and pa. The PRBS bench no longer includes the core, and the unit bench includes eq_unit itself.
+     - Every E row is simulated on the extraction at five corners, and signoff's table names the netlist.
+   * - D3
+     - Faults patched into the schematic alone cannot reach the extracted core.
+     - high
+     - Both circuit faults are patched identically into the schematic and the layout script, and their build step redraws the core.
+     - Faults r1_to_vdd (gain_spread) and swapped_switch_polarity (code0_boost) in the chain's configuration, and the layout fault degeneration_open (LVS) in the core's own.
+   * - D4
+     - No fault can move a model figure.
+     - medium
+     - Not built yet. The model and its rows are on the pending list.
+     - None yet.
+   * - D5
+     - The CI budget left out the extracted netlist, which is about six times slower to simulate.
+     - medium
+     - ff_hot replaced the project's four rows at ff, 125 C, 1.62 V. One extracted PRBS corner and one offset sample were timed from the first extraction, and the budget was redone from them.
+     - CI prints its wall time, and the README records it with each bench's run time.

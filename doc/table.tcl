@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# Prints the per-corner figures of the last signoff run as a Markdown table (make table).
+# Prints the per-corner figures of the last signoff run of one configuration as a Markdown table.
 package require csv
 set root [file normalize [file join [file dirname [info script]] ..]]
-set path [file join $root build signoff seiche_boost spec values.csv]
+set name [expr {[llength $argv] ? [lindex $argv 0] : "seiche_boost"}]
+set path [file join $root build signoff $name spec values.csv]
 if {![file exists $path]} {
     puts stderr "table: $path is missing, run signoff first"
     exit 1

@@ -49,3 +49,21 @@ A 6 um tail with 3 um cross-coupled nfets raised the ss_hot delay from 222 to 25
 - `rusage` prints to standard output and not to the log in batch mode, so the PRBS bench takes ngspice's CPU time from bash's `times`.
 - Every `meas` result line is read as a figure. The term and slicer benches send their inner measurements to /dev/null and check a marker value instead.
 - A dout level of -9 uV was taken as a failed measurement while the marker was -1. The marker is now -10, checked against -5.
+
+## Offset margin too small for the drawn core
+
+The first cut measured 7.09 mV against 8 mV, and the core alone was near 6 mV, because the degeneration held A0 at 0.56 and the post-amplifier's pair and its narrow load heads were referred to the input through that gain. The degeneration resistor is now 130 ohm (w = 5.73, l = 1), which raises A0 to about 0.9 while the smallest unit current with 300 mVppd held stays above 50 uA. The post-amplifier loads moved to w = 5.73. The schematic chain then measured 4.76 mV.
+
+## Code 0000000 drooped on the first extraction
+
+The first extracted core lost 1.4 dB of boost at tt and drooped code 0000000 by 1.11 dB at ss_hot and 1.15 dB at ff_hot, against the 1 dB of the project's row. The extraction put about 190 fF of wiring on each equalizer output (50 fF to vdd, mostly from the load devices' interleaved drain and source strips, 30 fF to vss and 24 fF to the other output), where the schematic had 10 fF. The attempts, each run on the extracted netlist at five corners:
+
+1. R1 from 20 to 26 um and the fixed unit's resistor from 6 to 11 um gained at most 0.15 dB. The output node is limited by its capacitance at 625 MHz, not by R1.
+2. A shorter post-amplifier load (8 um, about 530 ohm) gained 0.1 dB at ff_hot. The droop sat at the equalizer output (0.98 dB of the 1.15 dB).
+3. The post-amplifier pair went from 80 to 60 um and its loads to l = 9 um (580 ohm), which cuts the Miller load on the equalizer output. Code 0000000 is now -0.89 dB at ff_hot and -0.72 dB at ss_hot, boost at ff_hot rose from 6.8 to 7.2 dB, and the unit array's outputs were moved apart to halve their mutual coupling.
+
+The chain gain fell from 11.3 to 9.7 dB, and the offset rose to 5.5 mV on the extraction.
+
+## Pair dummies refused by LVS
+
+The post-amplifier pair's end dummies first had their gates on vss and their diffusion on the tail, which LVS counted as an extra transistor. Their gates now sit on the tail net, so every terminal is on one net and the dummy is dropped.
