@@ -49,8 +49,8 @@ check: test layout
 crossings:
 	signoff run crossings/crossings.toml
 
-# needs gnuplot (Debian package gnuplot-nox) and the ac and prbs runs at tt
-plots: ac prbs
+# needs gnuplot (Debian package gnuplot-nox) and a finished signoff run of the chain
+plots:
 	tclsh doc/plots.tcl
 
 # per-corner figures of the last signoff run, for the datasheet

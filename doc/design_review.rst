@@ -24,7 +24,7 @@ Findings on the plan
      - The equalizer-to-post-amplifier stack does not close at ss_cold, and the post-amplifier tail falls into triode.
      - high
      - Common mode at 0.6 vdd, units at W = 32 um with Vsg near 0.70 V at ss_cold, tails of Vdsat near 0.08 V. The bleeder was dropped (see case 3 below).
-     - ac bench prints the equalizer output common mode and both tail margins, with rows eq_tail_margin and pa_tail_margin at every corner.
+     - op bench prints the equalizer output common mode and both tail margins, with rows eq_tail_margin and pa_tail_margin at every corner.
    * - R3
      - The AC coupling cannot settle within a 127-bit run. A source that starts on a data level stores up to 150 mV on the coupling capacitors and closes the eye.
      - high
@@ -44,7 +44,7 @@ Findings on the plan
      - The monitor followers are slew-limited at 0.5 mA and clip at ss_cold.
      - medium
      - nfet_01v8_lvt followers of 1.5 mA each with wide sinks.
-     - The prbs bench prints monitor_eye_mv next to eye_mv at every corner, and the ac bench prints the sink margin.
+     - The prbs bench prints monitor_eye_mv next to eye_mv at every corner, and the op bench prints the sink margin.
    * - R7
      - Boost margin at ff_cold is thin with R1 at the low end of its range.
      - medium
@@ -71,8 +71,8 @@ Second review cases
    * - 1
      - A long run of equal bits puts 300 mVppd on the input. The pair's current on one side falls below the bleeder current, the units cut off and that output is pulled toward vdd.
      - high
-     - No bleeder. The units carry the whole side current, and a degeneration resistor between the two tails lowers A0 to about 0.56, so the smallest unit current stays above 80 uA with the full input held. The gain is made up in the post-amplifier.
-     - ac bench holds 300 mVppd on the input at both polarities and prints unit_min_ua, with the row unit_current at every corner and at ff, 125 C, 1.62 V.
+     - No bleeder. The units carry the whole side current, and a degeneration resistor between the two tails lowers A0, so the smallest unit current stays above 40 uA with the full input held. A0 was 0.56 in the first cut and is about 0.9 since D1 (unit current at least 50 uA). The gain is made up in the post-amplifier.
+     - The op bench holds 300 mVppd on the input at both polarities and prints unit_min_ua, with the row unit_current at every corner, ff_hot included.
    * - 2
      - Switches that never close leave every code peaking. The boost and gain-spread rows still pass.
      - high

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
-# Makes the datasheet's PNG plots from the ac and prbs runs at tt (make plots).
+# Makes the datasheet's PNG plots from the ac and prbs runs at tt of the last sign-off run (make plots).
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach library {rawfile prbs} {
     source [file join $root tools $library.tcl]
 }
-set runs [file join $root build signoff]
+set runs [file join $root build signoff seiche_boost spec]
 set work [file join $root build plots]
 file mkdir $work [file join $root doc img]
 
@@ -16,7 +16,7 @@ proc gnuplot {script} {
 }
 
 # AC RESPONSE OVER THE CODES
-set raw [rawfile::read [file join $runs seiche_boost.sim.ac spec ac tt ac_codes.raw]]
+set raw [rawfile::read [file join $runs ac tt ac_codes.raw]]
 set handle [open [file join $work ac.dat] w]
 set frequency [rawfile::vector $raw frequency]
 set columns {}
@@ -48,7 +48,7 @@ set arrow from 625e6, graph 0 to 625e6, graph 1 nohead dashtype 2
 plot [join $curves ", \\\n    "]"
 
 # EYE AT THE SLICER INPUT
-set raw [rawfile::read [file join $runs seiche_boost.sim.prbs spec prbs tt count.raw]]
+set raw [rawfile::read [file join $runs prbs tt count.raw]]
 set time [rawfile::vector $raw time]
 set slicer [rawfile::vector $raw slicerdiff]
 set ui 800e-12

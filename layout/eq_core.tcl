@@ -88,7 +88,6 @@ proc core::floorplan {} {
     }
     lassign $size(input) ix1 iy1 ix2 iy2
     lassign $size(units) ux1 uy1 ux2 uy2
-    lassign $size(pa) px1 py1 px2 py2
 
     # The input pair's axis sits under the midpoint of the array's two outputs.
     load eq_core -silent
@@ -153,7 +152,6 @@ proc core::equalizer_outputs {} {
 # SUPPLIES
 proc core::supplies {} {
     variable rail
-    variable reach
 
     # vss rail on metal4 along the bottom, over the input pair's metal2 bus and the
     # post-amplifier's metal3 strap
@@ -189,7 +187,6 @@ proc core::supplies {} {
 
 # PORTS
 proc core::ports {} {
-    variable rail
     variable reach
 
     lassign [pin input vss] - - bottom
