@@ -12,7 +12,8 @@ xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=12
 xinn outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=12.76 pd=90.32 ps=98.32
 
 * DEGENERATION
-* Lowers A0 so that a full 300 mVppd input never starves one side's units
+* 130 ohm holds A0 near 0.9, which keeps the later stages' offset small at the input, while a
+* full 300 mVppd input still leaves every unit of the losing side above 40 uA.
 xrdeg sp sn vss sky130_fd_pr__res_high_po w=5.73 l=1
 
 * SWITCHED UNITS

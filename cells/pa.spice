@@ -6,12 +6,13 @@ xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 p
 xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=439.9 ps=461.9
 
 * INPUT PAIR
-* gm/Id near 17 at 0.5 mA a side, moderate inversion to keep Vgs low at ss_cold
+* Moderate inversion keeps Vgs low at ss_cold. The width stops at 60 um because its Miller load
+* on the equalizer outputs, on top of their extracted wiring, droops code 0 at ff_hot.
 xinp outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=9.57 pd=67.74 ps=73.74
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=9.57 pd=67.74 ps=73.74
 
 * LOADS
-* About 700 ohm, 0.36 V drop at tt
+* About 580 ohm, 0.29 V drop at tt. w = 5.73 keeps the head mismatch out of the offset.
 xrlp outp vdd vss sky130_fd_pr__res_high_po w=5.73 l=9
 xrln outn vdd vss sky130_fd_pr__res_high_po w=5.73 l=9
 
