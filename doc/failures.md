@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Each entry is a failure met while building the design, with its cause and the fix that went in.
 
 ## Unit switch had no overdrive at ss_cold
 
@@ -49,6 +49,7 @@ A 6 um tail with 3 um cross-coupled nfets raised the ss_hot delay from 222 to 25
 - `rusage` prints to standard output and not to the log in batch mode, so the PRBS bench takes ngspice's CPU time from bash's `times`.
 - Every `meas` result line is read as a figure. The term and slicer benches send their inner measurements to /dev/null and check a marker value instead.
 - A dout level of -9 uV was taken as a failed measurement while the marker was -1. The marker is now -10, checked against -5.
+- One extracted PRBS corner takes 13 to 14 minutes of one core. With the cores shared twice over, the tt corner passed the 30 minutes that the bench first had and gave no figure, so both PRBS benches now have 60 minutes.
 
 ## Offset margin too small for the drawn core
 
