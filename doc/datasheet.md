@@ -20,7 +20,7 @@ The equalizer and post-amplifier (eq_core) are drawn. Every figure marked extrac
 
 The termination puts 50 ohm per side on the pads and couples the signal through 4 pF to the equalizer input, which 100 kohm resistors bias at 0.6 vdd. The high-pass corner is 0.30 to 0.52 MHz.
 
-The equalizer is an nfet_01v8_lvt pair with two 1 mA tails and a 130 ohm degeneration resistor between them, which sets A0 near 0.9. Each side is loaded by eight pfet_01v8_lvt units of 125 uA. A unit has a 21 kohm res_high_po resistor from gate to drain, so its impedance rises from 1/gm at DC toward R1 above its zero near 200 MHz (R1*Cgs is 0.80 ns at tt). A transmission gate across R1 makes the unit a diode of the same gm. No DC current flows in R1, so the DC gain does not depend on the code (spread below 0.001 dB on the extraction). Code k high makes unit k peak. The eighth unit of each side keeps a 7 kohm gate resistor whose zero offsets the output pole, so code 0000000 stays within 0.9 dB of flat at 625 MHz.
+The equalizer is an nfet_01v8_lvt pair with two 1 mA tails and a 130 ohm degeneration resistor between them, which sets A0 near 0.9. Each side is loaded by eight pfet_01v8_lvt units of 125 uA. A unit has a 21 kohm res_high_po resistor from gate to drain, so its impedance rises from 1/gm at DC toward R1 above its zero near 140 MHz, set by the whole gate node (R1*Cgs of the device alone is 0.80 ns at tt). A transmission gate across R1 makes the unit a diode of the same gm. No DC current flows in R1, so the DC gain does not depend on the code (spread below 0.001 dB on the extraction). Code k high makes unit k peak. The eighth unit of each side keeps a 7 kohm gate resistor whose zero offsets the output pole, so code 0000000 stays within 0.9 dB of flat at 625 MHz.
 
 With 300 mVppd held on the input the smallest unit current is 50 uA. The post-amplifier, an nfet_01v8_lvt pair of 60 um with 580 ohm res_high_po loads and a 1 mA tail, makes up the gain (9.7 dB from the equalizer input to the slicer input at tt). Two 1.5 mA followers drive the monitor pins.
 
