@@ -64,6 +64,36 @@ test prbs7-seed-zero {the all-zero state locks up} -body {
     prbs::prbs7 10 0
 } -returnCodes error -result {prbs: seed '0' must be an integer in 1..127}
 
+# PRBS15
+test prbs15-period {repeats after 32767 bits and not before} -body {
+    set bits [prbs::prbs15 32800]
+    list [expr {[lrange $bits 32767 32799] eq [lrange $bits 0 32]}] \
+        [expr {[lrange $bits 16384 16416] ne [lrange $bits 0 32]}]
+} -result {1 1}
+
+test prbs15-counts {16384 ones and 16383 zeros per period} -body {
+    set bits [prbs::prbs15 32767]
+    list [llength [lsearch -all $bits 1]] [llength [lsearch -all $bits 0]]
+} -result {16384 16383}
+
+test prbs15-runs {longest runs are 15 ones and 14 zeros} -body {
+    set bits [prbs::prbs15 32767]
+    list [longestRun $bits 1] [longestRun $bits 0]
+} -result {15 14}
+
+test prbs15-recurrence {every bit is the xor of the bits 14 and 15 before it} -body {
+    set bits [prbs::prbs15 400]
+    set bad 0
+    for {set n 15} {$n < 400} {incr n} {
+        incr bad [expr {[lindex $bits $n] != ([lindex $bits $n-14] ^ [lindex $bits $n-15])}]
+    }
+    list $bad [lrange $bits 0 15]
+} -result {0 {0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0}}
+
+test prbs15-seed-range {a seed above 15 bits is refused} -body {
+    prbs::prbs15 10 0x8000
+} -returnCodes error -result {prbs: seed '0x8000' must be an integer in 1..32767}
+
 # PWL SOURCE
 test pwl-known {levels, edge times and hold to the end} -body {
     sameNumbers [prbs::pwl {1 0 0 1 1} 1.0 0.25 0.9 0.1 2.0] \

@@ -1,5 +1,5 @@
 namespace eval prbs {
-    namespace export prbs7 pwl count_errors check_start
+    namespace export prbs7 prbs15 pwl count_errors check_start
 }
 
 proc prbs::Number {name value} {
@@ -20,6 +20,23 @@ proc prbs::prbs7 {n {seed 0x7f}} {
     for {set index 0} {$index < $n} {incr index} {
         set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
         set state [expr {(($state << 1) | $bit) & 0x7f}]
+        lappend bits $bit
+    }
+    return $bits
+}
+
+proc prbs::prbs15 {n {seed 0x7fff}} {
+    if {![string is integer -strict $n] || $n < 0} {
+        error "prbs: bit count '$n' is not a non-negative integer"
+    }
+    if {![string is integer -strict $seed] || $seed < 1 || $seed > 0x7fff} {
+        error "prbs: seed '$seed' must be an integer in 1..32767"
+    }
+    set state $seed
+    set bits {}
+    for {set index 0} {$index < $n} {incr index} {
+        set bit [expr {(($state >> 14) ^ ($state >> 13)) & 1}]
+        set state [expr {(($state << 1) | $bit) & 0x7fff}]
         lappend bits $bit
     }
     return $bits
