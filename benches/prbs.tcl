@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {rawfile eye prbs delay} {
+foreach library {rawfile ngspice eye prbs delay} {
     source [file join $root tools $library.tcl]
 }
 
@@ -41,38 +41,13 @@ set countTo [expr {$countFrom + $countedBits * $ui}]
 set stop [expr {$t0 + $totalBits * $ui}]
 set sourceSwing 0.3                      ;# 600 mVppd open circuit, differential
 set sourceCommon [expr {$vdd / 2}]
-set cpuSeconds 0.0
 
 # NGSPICE
 proc simulate {name deck} {
-    global dir cpuSeconds
-    set path [file join $dir $name.sp]
-    set log [file join $dir $name.log]
-    set handle [open $path w]
-    puts $handle $deck
-    close $handle
-    # bash's times gives the CPU seconds of the finished ngspice
-    if {[catch {exec bash -c {ngspice -b -o "$1" "$2" > /dev/null; status=$?; times; exit $status} \
-            prbs $log $path} usage]} {
-        error "prbs: ngspice failed for $name: $usage, see $log"
+    if {[catch {ngspice::run $::dir $name $deck} raw]} {
+        error "prbs: $raw"
     }
-    set text [read [set handle [open $log]]]
-    close $handle
-    foreach pattern {{^Error} {aborted} {[Tt]imestep too small} {singular matrix}} {
-        if {[regexp -line $pattern $text line]} {
-            error "prbs: $name failed in ngspice ($line), see $log"
-        }
-    }
-    set usage [split [string trim $usage] \n]
-    if {![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $usage end] -> um us sm ss]} {
-        error "prbs: no CPU time for $name in '$usage'"
-    }
-    set cpuSeconds [expr {$cpuSeconds + 60 * $um + $us + 60 * $sm + $ss}]
-    set raw [file join $dir $name.raw]
-    if {![file exists $raw]} {
-        error "prbs: $name wrote no raw file, see $log"
-    }
-    rawfile::read $raw
+    return $raw
 }
 
 proc includes {} {
@@ -189,8 +164,8 @@ proc transient {name code clockDelay} {
     append deck ".control\nset num_threads=1\nset filetype=binary\n"
     append deck "save v(xdut.eqinp) v(xdut.eqinn) v(xdut.pap) v(xdut.pan) v(monp) v(monn)\n"
     append deck "save v(clk) v(xdut.xslicer.latp) v(xdut.xslicer.latn) v(dout) i(vdd)\n"
-    # A 10 ps step cap cuts the run time by 45 % against 5 ps, and moved the tt eye by 0.05 mV,
-    # the slicer delay by 0.2 ps and no decision.
+    # A 10 ps step cap cuts the run time by a quarter to a half against 5 ps. It moved the
+    # candidates' eyes by at most 0.14 mV (tt, ff_hot), the slicer delay by 0.2 ps and no decision.
     append deck "tran 2p $stop 0 10p\n"
     append deck "let eqdiff = v(xdut.eqinp) - v(xdut.eqinn)\nlet slicerdiff = v(xdut.pap) - v(xdut.pan)\n"
     append deck "let monitordiff = v(monp) - v(monn)\nlet supply = -i(vdd)\n"
@@ -249,7 +224,7 @@ set chosen [dict get $results $best]
 if {$eyeOnly} {
     puts "eye_mv = [millivolts [dict get $chosen eye height]]"
     puts "best_code = $best"
-    puts "cpu_s = [format %.1f $cpuSeconds]"
+    puts "cpu_s = [ngspice::cpu]"
     exit 0
 }
 
@@ -311,4 +286,4 @@ puts "slicer_delay_ps = [format %.1f [expr {1e12 * [dict get $counted slicerDela
 puts "best_code = $best"
 puts "ranked_first = [lindex $candidates 0]"
 puts "ranked_second = [lindex $candidates 1]"
-puts "cpu_s = [format %.1f $cpuSeconds]"
+puts "cpu_s = [ngspice::cpu]"

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Makes the datasheet's PNG plots from the ac and prbs runs at tt of the last sign-off run (make plots).
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach library {rawfile prbs} {
     source [file join $root tools $library.tcl]
@@ -47,28 +46,53 @@ set key bottom left
 set arrow from 625e6, graph 0 to 625e6, graph 1 nohead dashtype 2
 plot [join $curves ", \\\n    "]"
 
-# EYE AT THE SLICER INPUT
-set raw [rawfile::read [file join $runs prbs tt count.raw]]
-set time [rawfile::vector $raw time]
-set slicer [rawfile::vector $raw slicerdiff]
-set ui 800e-12
-set from [expr {2e-9 + 127 * $ui}]
-set handle [open [file join $work eye.dat] w]
-set previous 0
-foreach t $time v $slicer {
-    if {$t < $from} continue
-    set phase [expr {fmod($t - $from, 2 * $ui)}]
-    if {$phase < $previous} {
-        puts $handle ""
+# EYES AT THE SLICER INPUT
+# tt and the corner with the smallest eye in the run's values
+proc worstEye {} {
+    set handle [open [file join $::runs values.csv]]
+    set worst ""
+    while {[gets $handle line] >= 0} {
+        lassign [split $line ,] row where value
+        if {$row eq "eye" && ($worst eq "" || $value < [lindex $worst 1])} {
+            set worst [list $where $value]
+        }
     }
-    set previous $phase
-    puts $handle "[expr {1e12 * $phase}] [expr {1000 * $v}]"
+    close $handle
+    if {$worst eq ""} {
+        error "plots: no eye row in [file join $::runs values.csv]"
+    }
+    lindex $worst 0
 }
-close $handle
-gnuplot "set terminal pngcairo size 640,400 font ',9'
-set output '[file join $root doc img eye_tt.png]'
+
+proc eyePlot {corner} {
+    global runs work root
+    set raw [rawfile::read [file join $runs prbs $corner count.raw]]
+    set time [rawfile::vector $raw time]
+    set slicer [rawfile::vector $raw slicerdiff]
+    set ui 800e-12
+    set from [expr {2e-9 + 127 * $ui}]
+    set handle [open [file join $work eye_$corner.dat] w]
+    set previous 0
+    foreach t $time v $slicer {
+        if {$t < $from} continue
+        set phase [expr {fmod($t - $from, 2 * $ui)}]
+        if {$phase < $previous} {
+            puts $handle ""
+        }
+        set previous $phase
+        puts $handle "[expr {1e12 * $phase}] [expr {1000 * $v}]"
+    }
+    close $handle
+    gnuplot "set terminal pngcairo size 640,400 font ',9'
+set output '[file join $root doc img eye_$corner.png]'
 set xlabel 'time (ps), two UI'
 set ylabel 'slicer input, differential (mV)'
+set yrange \[-800:800\]
 set grid
 unset key
-plot '[file join $work eye.dat]' using 1:2 with lines linecolor rgb '#2060a0' linewidth 0.5"
+plot '[file join $work eye_$corner.dat]' using 1:2 with lines linecolor rgb '#2060a0' linewidth 0.5"
+}
+
+foreach corner [lsort -unique [list tt [worstEye]]] {
+    eyePlot $corner
+}

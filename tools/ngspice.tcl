@@ -1,0 +1,45 @@
+namespace eval ngspice {
+    namespace export run cpu
+    variable cpuSeconds 0.0
+}
+
+# Writes DIR/NAME.sp, runs it in batch and returns the raw file that the deck wrote as
+# DIR/NAME.raw. The CPU time of every run is added up for the bench's own report.
+proc ngspice::run {dir name deck} {
+    variable cpuSeconds
+    set path [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+
+    # bash's times gives the CPU seconds of the finished ngspice
+    if {[catch {exec bash -c {ngspice -b -o "$1" "$2" > /dev/null; status=$?; times; exit $status} \
+            ngspice $log $path} usage]} {
+        error "ngspice failed for $name: $usage, see $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{^Error} {aborted} {[Tt]imestep too small} {singular matrix}} {
+        if {[regexp -line $pattern $text line]} {
+            error "$name failed in ngspice ($line), see $log"
+        }
+    }
+    set usage [split [string trim $usage] \n]
+    if {![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $usage end] -> um us sm ss]} {
+        error "no CPU time for $name in '$usage'"
+    }
+    set cpuSeconds [expr {$cpuSeconds + 60 * $um + $us + 60 * $sm + $ss}]
+
+    set raw [file join $dir $name.raw]
+    if {![file exists $raw]} {
+        error "$name wrote no raw file, see $log"
+    }
+    rawfile::read $raw
+}
+
+proc ngspice::cpu {} {
+    variable cpuSeconds
+    format %.1f $cpuSeconds
+}
