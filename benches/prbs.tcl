@@ -44,7 +44,7 @@ set sourceCommon [expr {$vdd / 2}]
 
 # NGSPICE
 proc simulate {name deck} {
-    if {[catch {ngspice::run $::dir $name $deck} raw]} {
+    if {[catch {ngspice::result $::dir $name $deck} raw]} {
         error "prbs: $raw"
     }
     return $raw

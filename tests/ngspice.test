@@ -24,12 +24,16 @@ write [file join $::work $name.raw] v(out)
 
 # RUNS
 test run-rc {a good deck returns its raw file, and the RC settles to 1 - exp(-3)} -body {
-    set raw [ngspice::run $work good [rcDeck good]]
+    set raw [ngspice::result $work good [rcDeck good]]
     set time [rawfile::vector $raw time]
     set out [rawfile::vector $raw v(out)]
     set index [lsearch -real -sorted -bisect $time 4e-9]
     expr {abs([lindex $out $index] - (1 - exp(-3))) < 0.01}
 } -result 1
+
+test run-log {a run returns its log, written beside the deck} -body {
+    file tail [ngspice::run $work logged [rcDeck logged]]
+} -result logged.log
 
 test run-cpu {each run adds its CPU time} -body {
     set before [ngspice::cpu]
@@ -47,7 +51,7 @@ test run-control-error {an error inside the control section fails the run, thoug
 } -returnCodes error -match glob -result {control failed in ngspice (Error*}
 
 test run-no-raw {a deck that writes no raw file fails} -body {
-    ngspice::run $work silent "* no output\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end"
+    ngspice::result $work silent "* no output\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end"
 } -returnCodes error -match glob -result {silent wrote no raw file*}
 
 cleanupTests

@@ -1,10 +1,10 @@
 namespace eval ngspice {
-    namespace export run cpu
+    namespace export run result cpu
     variable cpuSeconds 0.0
 }
 
-# Writes DIR/NAME.sp, runs it in batch and returns the raw file that the deck wrote as
-# DIR/NAME.raw. The CPU time of every run is added up for the bench's own report.
+# Writes DIR/NAME.sp and runs it in batch in DIR, so the deck may write its raw files
+# there by bare name. The CPU time of every run is added up for the bench's own report.
 proc ngspice::run {dir name deck} {
     variable cpuSeconds
     set path [file join $dir $name.sp]
@@ -14,8 +14,8 @@ proc ngspice::run {dir name deck} {
     close $handle
 
     # bash's times gives the CPU seconds of the finished ngspice
-    if {[catch {exec bash -c {ngspice -b -o "$1" "$2" > /dev/null; status=$?; times; exit $status} \
-            ngspice $log $path} usage]} {
+    if {[catch {exec bash -c {cd "$3" && ngspice -b -o "$1" "$2" > /dev/null; status=$?; times; exit $status} \
+            ngspice $log $path $dir} usage]} {
         error "ngspice failed for $name: $usage, see $log"
     }
     set handle [open $log]
@@ -31,7 +31,12 @@ proc ngspice::run {dir name deck} {
         error "no CPU time for $name in '$usage'"
     }
     set cpuSeconds [expr {$cpuSeconds + 60 * $um + $us + 60 * $sm + $ss}]
+    return $log
+}
 
+# Runs the deck and reads the raw file that it writes as DIR/NAME.raw
+proc ngspice::result {dir name deck} {
+    set log [run $dir $name $deck]
     set raw [file join $dir $name.raw]
     if {![file exists $raw]} {
         error "$name wrote no raw file, see $log"
