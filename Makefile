@@ -1,9 +1,11 @@
 SHELL := /bin/bash
 CONFIG := signoff/seiche_boost.toml
 CONFIGS := signoff/seiche_boost.toml signoff/eq_core.toml
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+MODEL_RUN := build/signoff/seiche_boost.sim.model/spec/model
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main test prbs ac layout layout-png signoff check crossings plots table
+.PHONY: main test prbs ac layout layout-png signoff check crossings plots table model-params
 
 main: prbs test
 
@@ -56,3 +58,16 @@ plots:
 # per-corner figures of the last signoff run, for the datasheet
 table:
 	tclsh doc/table.tcl
+
+# Fresh model parameter tables, one corner after another. signoff sim exits 1 whenever a row
+# fails, and the drift row fails until the table is renewed, so the bench's own success is read
+# from its last figure, cpu_s, which it prints only when every simulation and fit went through.
+model-params: layout
+	mkdir -p model/params
+	@for corner in $(CORNERS); do \
+	    rm -rf $(MODEL_RUN)/$$corner; \
+	    signoff sim $(CONFIG) model --corner $$corner; \
+	    grep -q '^cpu_s = ' $(MODEL_RUN)/$$corner/command.log \
+	        || { echo "model-params: the model bench failed at $$corner"; exit 1; }; \
+	    cp $(MODEL_RUN)/$$corner/eq_core_fit.spice model/params/$$corner.spice || exit 1; \
+	done
