@@ -68,3 +68,11 @@ The chain gain fell from 11.3 to 9.7 dB, and the offset rose to 5.5 mV on the ex
 ## Pair dummies refused by LVS
 
 The post-amplifier pair's end dummies first had their gates on vss and their diffusion on the tail, which LVS counted as an extra transistor. Their gates now sit on the tail net, so every terminal is on one net and the dummy is dropped.
+
+## Model time step stalled on a code change
+
+The first model wrote each state equation as ddt(V(x1)) / w0 - V(x2), with w0 taken from the code pins. OpenVAF turns a ddt with a voltage-dependent factor into an implicit equation, and ngspice stopped with "Timestep too small" on that equation as soon as a code pin moved in a transient. Each state equation is now multiplied by a constant time scale (1/(2 pi 1 GHz)) and keeps ddt on the bare node voltage, so the code can change during a run.
+
+## Model bench DC transfer never finished
+
+The DC transfer sweep for the output limit first ran in the same circuit as the eight AC copies and their slicer loads. Every sweep point fell back to gmin stepping, and the tt run was stopped after 11 minutes. The sweep now runs on one core of its own with no slicer, whose input draws no DC current, and takes about 8 s.
