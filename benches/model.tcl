@@ -317,15 +317,12 @@ if {[catch {
     set names [concat time $saved]
     set tran [fit::load [file join $dir model_eye.raw] $names]
     set time [dict get $tran time]
-    set bestCode ""
     for {set k 0} {$k <= 7} {incr k} {
         set eye [eye::measure $time [dict get $tran eye$k] $bits $ui $t0 \
             -from $countFrom -to [lindex $time end] -maxlag 4]
         dict set eyes $k [dict get $eye height]
-        if {$bestCode eq "" || [dict get $eyes $k] > [dict get $eyes $bestCode]} {
-            set bestCode $k
-        }
     }
+    set bestCode [lindex [fit::best [dict values $eyes]] 0]
 } message]} {
     fail "model eye: $message"
 }

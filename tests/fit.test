@@ -198,6 +198,18 @@ test fit-worst-earlier {the larger magnitude wins when it comes first} -body {
     fit::worst {-0.7 0.2}
 } -result {0 0.7}
 
+test fit-best-later {the best eye wins when it comes last} -body {
+    fit::best {0.21 0.35 0.52}
+} -result {2 0.52}
+
+test fit-best-earlier {the best eye wins when it comes first} -body {
+    fit::best {0.52 0.35 0.21}
+} -result {0 0.52}
+
+test fit-best-negative {a closed eye loses to an open one} -body {
+    fit::best {-0.05 0.01}
+} -result {1 0.01}
+
 proc boostErrors {model transistors} {
     lassign [fit::worst [lmap m $model t $transistors {expr {$m - $t}}]] code value
     list $code [format %.6f $value]

@@ -3,7 +3,7 @@ if {[namespace which -command ::rawfile::read] eq ""} {
 }
 
 namespace eval fit {
-    namespace export load response magnitude_db code limit boost_db worst drift_db \
+    namespace export load response magnitude_db code limit boost_db worst best drift_db \
         write_table read_table
     variable keys {a0 fz f0 q fp}
     variable terminals {vlim cin vcm rout}
@@ -381,6 +381,26 @@ proc fit::worst {values} {
         incr index
     }
     list $best [expr {abs([lindex $values $best])}]
+}
+
+# The entry of largest value, as {index value}, for the best eye over the codes. A tie goes
+# to the first.
+proc fit::best {values} {
+    if {[llength $values] == 0} {
+        error "fit: no values to pick a best from"
+    }
+    set index 0
+    set best 0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "fit: '$value' is not a number"
+        }
+        if {$value > [lindex $values $best]} {
+            set best $index
+        }
+        incr index
+    }
+    list $best [lindex $values $best]
 }
 
 # Largest response difference in dB between two tables, over the codes at each frequency,
