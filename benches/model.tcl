@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {rawfile eye prbs fit} {
+foreach library {rawfile ngspice eye prbs fit modelchain} {
     source [file join $root tools $library.tcl]
 }
 
@@ -9,41 +9,16 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set, so there is nothing to simulate"
-    }
+if {[catch {ngspice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER}} message]} {
+    fail $message
 }
 set vdd $env(SIGNOFF_VDD)
 set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
-set cpuSeconds 0.0
 
 # NGSPICE
 proc simulate {name deck} {
-    global dir cpuSeconds
-    set path [file join $dir $name.sp]
-    set log [file join $dir $name.log]
-    set handle [open $path w]
-    puts $handle $deck
-    close $handle
-    # bash's times gives the CPU seconds of the finished ngspice
-    if {[catch {exec bash -c {cd "$3" && ngspice -b -o "$1" "$2" > /dev/null; status=$?; times; exit $status} \
-            model $log $path $dir} usage]} {
-        error "ngspice failed for $name: $usage, see $log"
-    }
-    set text [read [set handle [open $log]]]
-    close $handle
-    foreach pattern {{^Error} {aborted} {[Tt]imestep too small} {singular matrix}} {
-        if {[regexp -line $pattern $text line]} {
-            error "$name failed in ngspice ($line), see $log"
-        }
-    }
-    set usage [split [string trim $usage] \n]
-    if {![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $usage end] -> um us sm ss]} {
-        error "no CPU time for $name in '$usage'"
-    }
-    set cpuSeconds [expr {$cpuSeconds + 60 * $um + $us + 60 * $sm + $ss}]
+    ngspice::run $::dir $name $deck
 }
 
 proc includes {args} {
@@ -53,15 +28,6 @@ proc includes {args} {
         lappend lines ".include [file join $root $file]"
     }
     join $lines \n
-}
-
-# Code pins of code k, thermometer
-proc codes {k} {
-    set pins {}
-    for {set bit 1} {$bit <= 7} {incr bit} {
-        lappend pins [expr {$bit <= $k ? "hi" : "0"}]
-    }
-    join $pins
 }
 
 # Same sources and loads as the ac bench, with the core or the model as dut
@@ -98,7 +64,7 @@ proc decibels {value} {
 set deck "* model bench, transistors\n[includes]\n"
 append deck "vdd vdd 0 $vdd\nvcm vcm 0 [expr {0.6 * $vdd}]\nvhi hi 0 $vdd\n"
 for {set k 0} {$k <= 7} {incr k} {
-    set core "xcore@ pinp@ inn@ [codes $k] beq@ bpa@ bmon@ outp@ outn@ monp@ monn@ vdd 0 eq_core
+    set core "xcore@ pinp@ inn@ [modelchain::codes $k] beq@ bpa@ bmon@ outp@ outn@ monp@ monn@ vdd 0 eq_core
 ieq@ vdd beq@ 50u
 ipa@ vdd bpa@ 50u
 imon@ vdd bmon@ 50u
@@ -126,7 +92,7 @@ append deck "vdd vdd 0 $vdd\nvcm vcm 0 [expr {0.6 * $vdd}]\nvhi hi 0 $vdd\n"
 append deck "vdiff diff 0 dc 0
 edp inpd vcm diff 0 0.5
 edn innd vcm diff 0 -0.5
-xcored inpd innd [codes 0] beqd bpad bmond outpd outnd monpd monnd vdd 0 eq_core
+xcored inpd innd [modelchain::codes 0] beqd bpad bmond outpd outnd monpd monnd vdd 0 eq_core
 ieqd vdd beqd 50u
 ipad vdd bpad 50u
 imond vdd bmond 50u
@@ -215,7 +181,7 @@ if {[catch {exec openvaf [file join $root model eq_core.va] -o $osdi 2>@1} messa
 set deck "* model bench, model AC\n[includes]\n.include $fresh\n"
 append deck "vdd vdd 0 $vdd\nvcm vcm 0 [expr {0.6 * $vdd}]\nvhi hi 0 $vdd\n"
 for {set k 0} {$k <= 7} {incr k} {
-    set model "ncore@ pinp@ inn@ [codes $k] outp@ outn@ vdd 0 eq_core_fit
+    set model "ncore@ pinp@ inn@ [modelchain::codes $k] outp@ outn@ vdd 0 eq_core_fit
 xwires@ inp@ inn@ outp@ outn@ 0 0 0 wire_loads"
     append deck [acSources $k [string map [list @ $k] $model]]
 }
@@ -263,40 +229,11 @@ set tailBits 8
 set bits [prbs::prbs7 [expr {$preconditionBits + $countedBits + $tailBits}]]
 set countFrom [expr {$t0 + $preconditionBits * $ui}]
 set stop [expr {$t0 + [llength $bits] * $ui}]
-set sourceSwing 0.3                      ;# 600 mVppd open circuit, differential
-set sourceCommon [expr {$vdd / 2}]
-
-proc idle {points high low} {
-    global t0 rise bits sourceCommon
-    set first [expr {[lindex $bits 0] ? $high : $low}]
-    set result [list 0 $sourceCommon $t0 $sourceCommon [expr {$t0 + $rise}] $first]
-    foreach {t v} $points {
-        if {$t > $t0 + $rise} {
-            lappend result $t $v
-        }
-    }
-    return $result
-}
-
-set high [expr {$sourceCommon + $sourceSwing / 2}]
-set low [expr {$sourceCommon - $sourceSwing / 2}]
-set positive [idle [prbs::pwl $bits $ui $rise $high $low $t0] $high $low]
-set negative [idle [prbs::pwl $bits $ui $rise $low $high $t0] $low $high]
+lassign [prbs::sources $bits $ui $rise $t0 [expr {$vdd / 2}] 0.3] positive negative
 set deck "* model bench, model eye\n[includes benches/channel.spice]\n.include $fresh\n"
-append deck "vdd vdd 0 $vdd\nvhi hi 0 $vdd\n"
+append deck "vdd vdd 0 $vdd\nvhi hi 0 $vdd\n[modelchain::source $positive $negative]"
 for {set k 0} {$k <= 7} {incr k} {
-    append deck [string map [list @ $k] "
-vsp@ srcp@ 0 pwl($positive)
-vsn@ srcn@ 0 pwl($negative)
-rsp@ srcp@ chp@ 50
-rsn@ srcn@ chn@ 50
-xch@ chp@ chn@ padp@ padn@ channel loss=1.0
-cpadp@ padp@ 0 0.4p
-cpadn@ padn@ 0 0.4p
-xterm@ padp@ padn@ eqinp@ eqinn@ vdd 0 rx_term
-ncore@ eqinp@ eqinn@ [codes $k] outp@ outn@ vdd 0 eq_core_fit
-xwires@ eqinp@ eqinn@ outp@ outn@ 0 0 0 wire_loads
-"]
+    append deck [modelchain::chain $k $k 1.0]
 }
 append deck ".control\npre_osdi $osdi\nset num_threads=1\nset filetype=binary\n"
 set saved {}
@@ -355,4 +292,4 @@ if {[catch {fit::read_table $committed} old]} {
     puts "drift_code = $driftCode"
     puts "drift_mhz = [format %.0f [expr {$driftFrequency / 1e6}]]"
 }
-puts "cpu_s = [format %.1f $cpuSeconds]"
+puts "cpu_s = [ngspice::cpu]"

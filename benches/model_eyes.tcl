@@ -9,10 +9,8 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set, so there is nothing to simulate"
-    }
+if {[catch {ngspice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER}} message]} {
+    fail $message
 }
 set vdd $env(SIGNOFF_VDD)
 set dir $env(SIGNOFF_DIR)
@@ -43,7 +41,7 @@ set bits [prbs::prbs15 [expr {$preconditionBits + $countedBits + $tailBits}]]
 set countFrom [expr {$t0 + $preconditionBits * $ui}]
 set countTo [expr {$countFrom + $countedBits * $ui}]
 set stop [expr {$t0 + [llength $bits] * $ui}]
-lassign [modelchain::sources $bits $ui $rise $t0 [expr {$vdd / 2}] 0.3] positive negative
+lassign [prbs::sources $bits $ui $rise $t0 [expr {$vdd / 2}] 0.3] positive negative
 
 # ONE RUN A CHANNEL
 set includes {}
@@ -53,10 +51,11 @@ foreach file [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root c
 }
 foreach {loss scale} {6 0.54 10 1.0 14 1.54} {
     set deck "* model eyes, ${loss} dB channel\n[join $includes \n]\nvdd vdd 0 $vdd\nvhi hi 0 $vdd\n"
+    append deck [modelchain::source $positive $negative]
     set probes {}
     set saved {}
     for {set k 0} {$k <= 7} {incr k} {
-        append deck [modelchain::chain _$k $k $scale $positive $negative]
+        append deck [modelchain::chain _$k $k $scale]
         lappend probes v(outp_$k) v(outn_$k)
         lappend saved eye$k
     }

@@ -18,11 +18,9 @@ foreach {key value} $argv {
     }
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "prbs: $name is not set, so there is nothing to simulate"
-        exit 2
-    }
+if {[catch {ngspice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}} message]} {
+    puts stderr "prbs: $message"
+    exit 2
 }
 set vdd $env(SIGNOFF_VDD)
 set dir $env(SIGNOFF_DIR)
@@ -136,28 +134,10 @@ set ranked [lsort -real -index 1 $scores]
 set candidates [list [lindex $ranked 0 0] [lindex $ranked 1 0]]
 
 # TRANSIENTS
-# The source idles at zero differential through the operating point, so the coupling
-# capacitors start empty, and one pattern preconditions the chain before the counted bits.
-
-# Both sides sit at the common mode until t0, then step to the first bit
-proc idle {points high low} {
-    global t0 rise bits sourceCommon
-    set first [expr {[lindex $bits 0] ? $high : $low}]
-    set result [list 0 $sourceCommon $t0 $sourceCommon [expr {$t0 + $rise}] $first]
-    foreach {t v} $points {
-        if {$t > $t0 + $rise} {
-            lappend result $t $v
-        }
-    }
-    return $result
-}
-
+# One pattern preconditions the chain before the counted bits.
 proc transient {name code clockDelay} {
     global bits ui rise t0 vdd stop sourceSwing sourceCommon
-    set high [expr {$sourceCommon + $sourceSwing / 2}]
-    set low [expr {$sourceCommon - $sourceSwing / 2}]
-    set positive [idle [prbs::pwl $bits $ui $rise $high $low $t0] $high $low]
-    set negative [idle [prbs::pwl $bits $ui $rise $low $high $t0] $low $high]
+    lassign [prbs::sources $bits $ui $rise $t0 $sourceCommon $sourceSwing] positive negative
     set clock "pulse(0 $vdd $clockDelay $rise $rise [expr {$ui / 2 - $rise}] $ui)"
     set deck "* prbs transient\n[includes]\nvdd vdd 0 $vdd\n"
     append deck [chain "" $code "pwl($positive)" "pwl($negative)" $clock]

@@ -54,4 +54,20 @@ test run-no-raw {a deck that writes no raw file fails} -body {
     ngspice::result $work silent "* no output\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end"
 } -returnCodes error -match glob -result {silent wrote no raw file*}
 
+# ENVIRONMENT
+test require-set {every named variable set passes} -body {
+    set ::env(SIGNOFF_TEST_A) 1
+    ngspice::require {SIGNOFF_TEST_A}
+} -result {}
+
+test require-empty {an empty variable fails with its name} -body {
+    set ::env(SIGNOFF_TEST_B) ""
+    ngspice::require {SIGNOFF_TEST_A SIGNOFF_TEST_B}
+} -returnCodes error -result {SIGNOFF_TEST_B is not set, so there is nothing to simulate}
+
+test require-missing {a missing variable fails with its name} -body {
+    unset -nocomplain ::env(SIGNOFF_TEST_C)
+    ngspice::require {SIGNOFF_TEST_C SIGNOFF_TEST_A}
+} -returnCodes error -result {SIGNOFF_TEST_C is not set, so there is nothing to simulate}
+
 cleanupTests

@@ -94,6 +94,26 @@ test prbs15-seed-range {a seed above 15 bits is refused} -body {
     prbs::prbs15 10 0x8000
 } -returnCodes error -result {prbs: seed '0x8000' must be an integer in 1..32767}
 
+# DIFFERENTIAL SOURCE
+test sources-idle {both sides hold the common mode until t0, then part to the first bit} -body {
+    lassign [prbs::sources {1 0 0} 1e-9 1e-10 2e-9 0.9 0.3] positive negative
+    list [lrange $positive 0 5] [lrange $negative 0 5]
+} -result {{0 0.9 2e-9 0.9 2.1e-9 1.05} {0 0.9 2e-9 0.9 2.1e-9 0.75}}
+
+test sources-complement {the sides mirror each other about the common mode} -body {
+    lassign [prbs::sources [prbs::prbs7 20] 1e-9 1e-10 2e-9 0.9 0.3] positive negative
+    set bad 0
+    foreach {tp vp} $positive {tn vn} $negative {
+        incr bad [expr {$tp != $tn || abs($vp + $vn - 1.8) > 1e-12}]
+    }
+    list $bad [expr {[llength $positive] == [llength $negative]}]
+} -result {0 1}
+
+test sources-first-zero {a leading zero sends the positive side low} -body {
+    lassign [prbs::sources {0 1} 1e-9 1e-10 0 0.9 0.3] positive negative
+    list [lindex $positive 5] [lindex $negative 5]
+} -result {0.75 1.05}
+
 # PWL SOURCE
 test pwl-known {levels, edge times and hold to the end} -body {
     sameNumbers [prbs::pwl {1 0 0 1 1} 1.0 0.25 0.9 0.1 2.0] \

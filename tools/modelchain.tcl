@@ -1,5 +1,5 @@
 namespace eval modelchain {
-    namespace export sources chain codes
+    namespace export source chain codes
 }
 
 # Code pins of code k, thermometer, on the nodes hi and 0
@@ -11,34 +11,18 @@ proc modelchain::codes {k} {
     join $pins
 }
 
-# PWL points of both source sides for an NRZ pattern. Both sides sit at the common mode
-# until t0, so the coupling capacitors start empty, then step to the first bit.
-proc modelchain::sources {bits ui rise t0 common swing} {
-    set high [expr {$common + $swing / 2.0}]
-    set low [expr {$common - $swing / 2.0}]
-    set result {}
-    foreach {up down} [list $high $low $low $high] {
-        set first [expr {[lindex $bits 0] ? $up : $down}]
-        set points [list 0 $common $t0 $common [expr {$t0 + $rise}] $first]
-        foreach {t v} [prbs::pwl $bits $ui $rise $up $down $t0] {
-            if {$t > $t0 + $rise} {
-                lappend points $t $v
-            }
-        }
-        lappend result $points
-    }
-    return $result
+# The differential source on the nodes srcp and srcn, shared by every chain of a deck
+proc modelchain::source {positive negative} {
+    return "vsp srcp 0 pwl($positive)\nvsn srcn 0 pwl($negative)\n"
 }
 
-# Source, channel, pads, termination and the model at code k, every node suffixed with s.
-# The model card eq_core_fit and the wire_loads, channel and rx_term subcircuits must be
-# in the deck.
-proc modelchain::chain {s k loss positive negative} {
+# Source resistance, channel, pads, termination and the model at code k, every node
+# suffixed with s. The model card eq_core_fit and the wire_loads, channel and rx_term
+# subcircuits must be in the deck.
+proc modelchain::chain {s k loss} {
     string map [list @ $s] "
-vsp@ srcp@ 0 pwl($positive)
-vsn@ srcn@ 0 pwl($negative)
-rsp@ srcp@ chp@ 50
-rsn@ srcn@ chn@ 50
+rsp@ srcp chp@ 50
+rsn@ srcn chn@ 50
 xch@ chp@ chn@ padp@ padn@ channel loss=$loss
 cpadp@ padp@ 0 0.4p
 cpadn@ padn@ 0 0.4p

@@ -1,5 +1,5 @@
 namespace eval ngspice {
-    namespace export run result cpu
+    namespace export run result cpu require
     variable cpuSeconds 0.0
 }
 
@@ -47,4 +47,13 @@ proc ngspice::result {dir name deck} {
 proc ngspice::cpu {} {
     variable cpuSeconds
     format %.1f $cpuSeconds
+}
+
+# The SIGNOFF_ variables that a command bench needs, each one set and not empty
+proc ngspice::require {names} {
+    foreach name $names {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set, so there is nothing to simulate"
+        }
+    }
 }

@@ -1,5 +1,5 @@
 namespace eval prbs {
-    namespace export prbs7 prbs15 pwl count_errors check_start
+    namespace export prbs7 prbs15 pwl sources count_errors check_start
 }
 
 proc prbs::Number {name value} {
@@ -8,38 +8,31 @@ proc prbs::Number {name value} {
     }
 }
 
-proc prbs::prbs7 {n {seed 0x7f}} {
+# Fibonacci LFSR of ORDER bits whose new bit is the xor of bits ORDER and TAP
+proc prbs::Lfsr {n seed order tap} {
+    set top [expr {(1 << $order) - 1}]
     if {![string is integer -strict $n] || $n < 0} {
         error "prbs: bit count '$n' is not a non-negative integer"
     }
-    if {![string is integer -strict $seed] || $seed < 1 || $seed > 127} {
-        error "prbs: seed '$seed' must be an integer in 1..127"
+    if {![string is integer -strict $seed] || $seed < 1 || $seed > $top} {
+        error "prbs: seed '$seed' must be an integer in 1..$top"
     }
     set state $seed
     set bits {}
     for {set index 0} {$index < $n} {incr index} {
-        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
-        set state [expr {(($state << 1) | $bit) & 0x7f}]
+        set bit [expr {(($state >> ($order - 1)) ^ ($state >> ($tap - 1))) & 1}]
+        set state [expr {(($state << 1) | $bit) & $top}]
         lappend bits $bit
     }
     return $bits
 }
 
+proc prbs::prbs7 {n {seed 0x7f}} {
+    Lfsr $n $seed 7 6
+}
+
 proc prbs::prbs15 {n {seed 0x7fff}} {
-    if {![string is integer -strict $n] || $n < 0} {
-        error "prbs: bit count '$n' is not a non-negative integer"
-    }
-    if {![string is integer -strict $seed] || $seed < 1 || $seed > 0x7fff} {
-        error "prbs: seed '$seed' must be an integer in 1..32767"
-    }
-    set state $seed
-    set bits {}
-    for {set index 0} {$index < $n} {incr index} {
-        set bit [expr {(($state >> 14) ^ ($state >> 13)) & 1}]
-        set state [expr {(($state << 1) | $bit) & 0x7fff}]
-        lappend bits $bit
-    }
-    return $bits
+    Lfsr $n $seed 15 14
 }
 
 proc prbs::pwl {bits ui rise high low {t0 0}} {
@@ -100,4 +93,25 @@ proc prbs::check_start {value limit} {
         error [format "prbs: start-up differential %.4g V exceeds %.4g V" $value $limit]
     }
     return $value
+}
+
+# Both sides of a differential source as PWL point lists. They sit at the common mode until
+# t0, so the coupling capacitors start empty, then step to the first bit.
+proc prbs::sources {bits ui rise t0 common swing} {
+    Number common $common
+    Number swing $swing
+    set high [expr {$common + $swing / 2.0}]
+    set low [expr {$common - $swing / 2.0}]
+    set result {}
+    foreach {up down} [list $high $low $low $high] {
+        set first [expr {[lindex $bits 0] ? $up : $down}]
+        set points [list 0 $common $t0 $common [expr {$t0 + $rise}] $first]
+        foreach {t v} [pwl $bits $ui $rise $up $down $t0] {
+            if {$t > $t0 + $rise} {
+                lappend points $t $v
+            }
+        }
+        lappend result $points
+    }
+    return $result
 }
