@@ -5,7 +5,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MODEL_RUN := build/signoff/seiche_boost.sim.model/spec/model
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main test prbs ac layout layout-png signoff check crossings plots table model-params
+.PHONY: main test prbs ac layout layout-png signoff check crossings plots table model-params model-eyes
 
 main: prbs test
 
@@ -71,3 +71,12 @@ model-params: layout
 	        || { echo "model-params: the model bench failed at $$corner"; exit 1; }; \
 	    cp $(MODEL_RUN)/$$corner/eq_core_fit.spice model/params/$$corner.spice || exit 1; \
 	done
+
+# 4000-bit model eyes of every code, channel and corner from the committed tables, outside CI.
+# The table and plot are written even when a row fails, and the target then fails.
+model-eyes:
+	mkdir -p build
+	signoff run records/model_eyes.toml > build/model_eyes.log 2>&1; status=$$?; \
+	tail -n 1 build/model_eyes.log; \
+	tclsh doc/model_eyes.tcl || exit 1; \
+	exit $$status

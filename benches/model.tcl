@@ -171,10 +171,8 @@ if {[catch {
 }
 
 # COMPILE
-set osdi [file join $dir eq_core.osdi]
-if {[catch {exec openvaf [file join $root model eq_core.va] -o $osdi 2>@1} message]
-        || ![file exists $osdi]} {
-    fail "openvaf failed: $message"
+if {[catch {modelchain::compile $root $dir} osdi]} {
+    fail $osdi
 }
 
 # MODEL AC

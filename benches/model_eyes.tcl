@@ -21,10 +21,8 @@ set table [file join $root model params $corner.spice]
 if {![file readable $table]} {
     fail "no committed parameter table $table"
 }
-set osdi [file join $dir eq_core.osdi]
-if {[catch {exec openvaf [file join $root model eq_core.va] -o $osdi 2>@1} message]
-        || ![file exists $osdi]} {
-    fail "openvaf failed: $message"
+if {[catch {modelchain::compile $root $dir} osdi]} {
+    fail $osdi
 }
 
 # PATTERN

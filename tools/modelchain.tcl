@@ -1,5 +1,5 @@
 namespace eval modelchain {
-    namespace export source chain codes
+    namespace export compile source chain codes
 }
 
 # Code pins of code k, thermometer, on the nodes hi and 0
@@ -30,4 +30,15 @@ xterm@ padp@ padn@ eqinp@ eqinn@ vdd 0 rx_term
 ncore@ eqinp@ eqinn@ [codes $k] outp@ outn@ vdd 0 eq_core_fit
 xwires@ eqinp@ eqinn@ outp@ outn@ 0 0 0 wire_loads
 "
+}
+
+# Compiles model/eq_core.va into DIR and returns the OSDI file
+proc modelchain::compile {root dir} {
+    set osdi [file join $dir eq_core.osdi]
+    file delete $osdi
+    if {[catch {exec openvaf [file join $root model eq_core.va] -o $osdi 2>@1} message]
+            || ![file exists $osdi]} {
+        error "openvaf failed: $message"
+    }
+    return $osdi
 }
