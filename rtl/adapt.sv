@@ -65,7 +65,7 @@ module adapt #(
                 code       <= {1'b0, code[6:1]};
                 code_count <= '0;
             end else begin
-                code_count <= agree ? code_count + 1'sd1 : code_count - 1'sd1;
+                code_count <= agree ? code_count + 1 : code_count - 1;
             end
         end
     end
@@ -86,7 +86,7 @@ module adapt #(
                 if (level != '0) level <= level - 1'b1;
                 level_count <= '0;
             end else begin
-                level_count <= above ? level_count + 1'sd1 : level_count - 1'sd1;
+                level_count <= above ? level_count + 1 : level_count - 1;
             end
         end
     end

@@ -1,0 +1,86 @@
+namespace eval pulse {
+    namespace export peak cursors
+}
+
+proc pulse::Check {times values} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "pulse: need two or more times and as many values, got [llength $times] and [llength $values]"
+    }
+}
+
+# Time of the largest value, refined by a parabola through it and its neighbours
+proc pulse::peak {times values} {
+    Check $times $values
+    set best 0
+    set index 0
+    foreach value $values {
+        if {$value > [lindex $values $best]} {
+            set best $index
+        }
+        incr index
+    }
+    if {$best == 0 || $best == [llength $values] - 1} {
+        error "pulse: the largest value lies at the edge of the record, so the pulse has no peak in it"
+    }
+    set t0 [lindex $times [expr {$best - 1}]]
+    set t1 [lindex $times $best]
+    set t2 [lindex $times [expr {$best + 1}]]
+    set v0 [lindex $values [expr {$best - 1}]]
+    set v1 [lindex $values $best]
+    set v2 [lindex $values [expr {$best + 1}]]
+    set denominator [expr {($t0 - $t1) * ($t0 - $t2) * ($t1 - $t2)}]
+    set a [expr {($t2 * ($v1 - $v0) + $t1 * ($v0 - $v2) + $t0 * ($v2 - $v1)) / $denominator}]
+    set b [expr {($t2 * $t2 * ($v0 - $v1) + $t1 * $t1 * ($v2 - $v0) + $t0 * $t0 * ($v1 - $v2)) / $denominator}]
+    if {$a >= 0} {
+        return $t1
+    }
+    set vertex [expr {-$b / (2 * $a)}]
+    if {$vertex < $t0 || $vertex > $t2} {
+        return $t1
+    }
+    return $vertex
+}
+
+# Linear interpolation at t, which must lie inside the record
+proc pulse::At {times values t} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "pulse: time $t lies outside the record [lindex $times 0] to [lindex $times end]"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set ta [lindex $times $low]
+    set tb [lindex $times $high]
+    set va [lindex $values $low]
+    set vb [lindex $values $high]
+    if {$tb == $ta} {
+        return $va
+    }
+    expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}
+}
+
+# Samples at UI spacing from pre UI before the peak to post UI after it, and the peak time
+proc pulse::cursors {times values ui pre post} {
+    Check $times $values
+    foreach {name value} [list pre $pre post $post] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "pulse: $name '$value' is not a non-negative integer"
+        }
+    }
+    if {![string is double -strict $ui] || $ui <= 0} {
+        error "pulse: UI '$ui' is not a positive number"
+    }
+    set peak [peak $times $values]
+    set samples {}
+    for {set j -$pre} {$j <= $post} {incr j} {
+        lappend samples [At $times $values [expr {$peak + $j * $ui}]]
+    }
+    list $peak $samples
+}
