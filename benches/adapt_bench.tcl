@@ -126,13 +126,13 @@ set resetLines [icarus reset {rtl/adapt.sv benches/adapt_reset_tb.sv}]
 set failures ""
 set failed {}
 set cases {}
-set codes {}
+set eyes {}
 foreach line $loopLines {
     if {[regexp {^CASE (\w+) (\d+) ([01]{7}) (\d+) codes (\d) (\d) best (\d) eye (\S+) level (\S+) one_level (\S+) settle (\d+) (\d+)$} \
             $line -> corner db startCode startLevel low high best eye level oneLevel codeSettle levelSettle]} {
         lappend cases [list $corner $db $startCode $startLevel $low-$high $best $eye $level $oneLevel $codeSettle $levelSettle]
     } elseif {[regexp {^CODE (\w+) (\d+) (\d) eye (\S+) one_level (\S+)$} $line -> corner db code eye oneLevel]} {
-        lappend codes [list $corner $db $code $eye $oneLevel]
+        dict set eyes [list $corner $db] $code $eye
     } elseif {[regexp {^FAIL } $line]} {
         lappend failed $line
     } elseif {[regexp {^DONE failures (\d+) run (\d+) window (\d+)$} $line -> failures run window]} {
@@ -178,6 +178,13 @@ foreach row $cases {
     if {![info exists worst($key)] || $settle > $worst($key)} {
         set worst($key) $settle
     }
+}
+puts [format "%-8s %-6s %s" corner loss "eye_mv at codes 0 to 7"]
+foreach key $sets {
+    if {![dict exists $eyes $key]} {
+        fail "the loop testbench gave no eyes for [join $key { at }] dB"
+    }
+    puts [format "%-8s %-6s %s" [lindex $key 0] "[lindex $key 1] dB" [join [dict values [dict get $eyes $key]]]]
 }
 foreach key $sets {
     set corner [lindex $key 0]

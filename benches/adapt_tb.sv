@@ -50,6 +50,7 @@ module adapt_tb;
     // PATTERN, EYE AND ONE-LEVEL
     // The pattern repeats every PERIOD bits, so the slicer input of every bit and code is
     // found once, by superposition of the pulse samples over the symbols around it.
+    // Superposition is linear: the model's tanh output limit is left out.
     task automatic measure(input int set);
         logic [8:0] lfsr = 9'h1ff;
         logic       bits [0:PERIOD-1];
