@@ -10,6 +10,7 @@ module adapt_reset_tb;
     logic [5:0] level_in = 'z;
     logic [6:0] code;
     logic [5:0] level;
+    int         unknown = 0;
 
     adapt dut (
         .clk(clk), .reset(reset), .adapt(adapt_mode),
@@ -20,7 +21,6 @@ module adapt_reset_tb;
 
     // Every input but the reset stays unknown. One clock edge of reset must make every output known.
     initial begin
-        int unknown = 0;
         #1 clk = 1;
         #2 clk = 0;
         reset = 1;

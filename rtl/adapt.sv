@@ -17,8 +17,8 @@ module adapt #(
 
     localparam int CODE_WIDTH  = $clog2(CODE_VOTES) + 1;
     localparam int LEVEL_WIDTH = $clog2(LEVEL_VOTES) + 1;
-    localparam logic signed [CODE_WIDTH-1:0]  CODE_FULL   = CODE_VOTES - 1;
-    localparam logic signed [LEVEL_WIDTH-1:0] LEVEL_FULL  = LEVEL_VOTES - 1;
+    localparam logic signed [CODE_WIDTH-1:0]  CODE_FULL  = CODE_VOTES - 1;
+    localparam logic signed [LEVEL_WIDTH-1:0] LEVEL_FULL = LEVEL_VOTES - 1;
 
     logic                          update;
     logic                          agree;

@@ -55,7 +55,7 @@ The bench prints `failures` (each failure also on its own line) and `unknown_out
 
 ## Results
 
-From `signoff sim signoff/seiche_boost.toml adapt_bench` of this revision, 67 s of wall time (pulse responses 44 s, the loop in Icarus 22 s).
+From `signoff sim signoff/seiche_boost.toml adapt_bench` of this revision, 72 s of wall time (pulse responses 43 s, the loop in Icarus 29 s).
 
 | figure | limit | value |
 |---|---|---|
