@@ -1,4 +1,3 @@
-// Behavioural model of eq_core, the equalizer and post-amplifier, fitted per boost code.
 `include "constants.vams"
 `include "disciplines.vams"
 
