@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {rawfile pulse} {
+foreach library {rawfile ngspice eye pulse modelchain} {
     source [file join $root tools $library.tcl]
 }
 
@@ -20,10 +20,8 @@ foreach {key value} $argv {
 if {$out eq ""} {
     fail "no --out table given"
 }
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set, so there is nothing to simulate"
-    }
+if {[catch {ngspice::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}} message]} {
+    fail $message
 }
 set vdd $env(SIGNOFF_VDD)
 set dir [file join $env(SIGNOFF_DIR) pulses]
@@ -54,12 +52,8 @@ foreach corner $corners {
 }
 
 # MODEL
-set osdi [file join $dir eq_core.osdi]
-if {[catch {exec openvaf [file join $root model eq_core.va] -o $osdi 2>@1} message]} {
-    fail "openvaf failed: $message"
-}
-if {![file exists $osdi]} {
-    fail "openvaf wrote no $osdi"
+if {[catch {modelchain::compile $root $dir} osdi]} {
+    fail $osdi
 }
 
 # PULSE
@@ -78,35 +72,7 @@ proc side {sign} {
     set top [expr {$common + $sign * $height / 2}]
     set points [list 0 $common $t0 $common [expr {$t0 + $rise}] $top \
         [expr {$t0 + $ui}] $top [expr {$t0 + $ui + $rise}] $common]
-    return "pwl($points)"
-}
-
-proc simulate {name deck} {
-    global dir
-    set path [file join $dir $name.sp]
-    set log [file join $dir $name.log]
-    set handle [open $path w]
-    puts $handle $deck
-    close $handle
-    if {[catch {exec ngspice -b -o $log $path >& /dev/null} message]} {
-        fail "ngspice failed for $name ($message), see $log"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    foreach pattern {{^Error} {[Ee]rror:} {aborted} {[Tt]imestep too small} {singular matrix}} {
-        if {[regexp -line $pattern $text line]} {
-            fail "$name failed in ngspice ($line), see $log"
-        }
-    }
-    set raw [file join $dir $name.raw]
-    if {![file exists $raw]} {
-        fail "$name wrote no raw file, see $log"
-    }
-    if {[catch {rawfile::read $raw} result]} {
-        fail $result
-    }
-    return $result
+    return $points
 }
 
 # DECKS
@@ -122,23 +88,10 @@ foreach corner $corners {
         append deck ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
         append deck ".include [file join $root benches channel.spice]\n"
         append deck ".include [file join $root model params $corner.spice]\n"
-        append deck "vdd vdd 0 $vdd\n"
+        append deck ".include [file join $root cells wire_loads.spice]\n"
+        append deck "vdd vdd 0 $vdd\nvhi hi 0 $vdd\n[modelchain::source [side 1] [side -1]]"
         for {set code 0} {$code <= 7} {incr code} {
-            set pins {}
-            for {set k 1} {$k <= 7} {incr k} {
-                lappend pins [expr {$k <= $code ? "vdd" : "0"}]
-            }
-            append deck [string map [list @ _$code] "
-vsp@ srcp@ 0 [side 1]
-vsn@ srcn@ 0 [side -1]
-rsp@ srcp@ chp@ 50
-rsn@ srcn@ chn@ 50
-xch@ chp@ chn@ padp@ padn@ channel loss=$loss
-cpadp@ padp@ 0 0.4p
-cpadn@ padn@ 0 0.4p
-xterm@ padp@ padn@ termp@ termn@ vdd 0 rx_term
-ncore@ termp@ termn@ [join $pins] outp@ outn@ vdd 0 eq_core_fit
-"]
+            append deck [modelchain::chain _$code $code $loss]
         }
         append deck ".control\npre_osdi $osdi\nset num_threads=1\nset filetype=binary\n"
         set saved {}
@@ -151,7 +104,9 @@ ncore@ termp@ termn@ [join $pins] outp@ outn@ vdd 0 eq_core_fit
             lappend saved out$code
         }
         append deck "write [file join $dir $name.raw] [join $saved]\n.endc\n.end\n"
-        set raw [simulate $name $deck]
+        if {[catch {ngspice::result $dir $name $deck} raw]} {
+            fail $raw
+        }
 
         set time [rawfile::vector $raw time]
         for {set code 0} {$code <= 7} {incr code} {

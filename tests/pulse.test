@@ -33,7 +33,7 @@ test cursors-triangle {samples of a triangle at unit spacing around its apex} -b
 
 test cursors-outside {a postcursor past the record is an error} -body {
     pulse::cursors {0 1 2 3} {0 1 0.5 0} 1.0 0 3
-} -returnCodes error -match glob -result {pulse: time 3.1* lies outside the record 0 to 3}
+} -returnCodes error -match glob -result {eye: time '3.1*' is outside \[0, 3\]}
 
 test cursors-count {a negative count is refused} -body {
     pulse::cursors {0 1 2 3} {0 1 0.5 0} 1.0 -1 1

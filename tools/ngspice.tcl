@@ -21,7 +21,7 @@ proc ngspice::run {dir name deck} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    foreach pattern {{^Error} {aborted} {[Tt]imestep too small} {singular matrix}} {
+    foreach pattern {{^Error} {[Ee]rror:} {aborted} {[Tt]imestep too small} {singular matrix}} {
         if {[regexp -line $pattern $text line]} {
             error "$name failed in ngspice ($line), see $log"
         }

@@ -1,3 +1,7 @@
+if {[namespace which -command ::eye::interp] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] eye.tcl]
+}
+
 namespace eval pulse {
     namespace export peak cursors
 }
@@ -41,31 +45,6 @@ proc pulse::peak {times values} {
     return $vertex
 }
 
-# Linear interpolation at t, which must lie inside the record
-proc pulse::At {times values t} {
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "pulse: time $t lies outside the record [lindex $times 0] to [lindex $times end]"
-    }
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set ta [lindex $times $low]
-    set tb [lindex $times $high]
-    set va [lindex $values $low]
-    set vb [lindex $values $high]
-    if {$tb == $ta} {
-        return $va
-    }
-    expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}
-}
-
 # Samples at UI spacing from pre UI before the peak to post UI after it, and the peak time
 proc pulse::cursors {times values ui pre post} {
     Check $times $values
@@ -80,7 +59,7 @@ proc pulse::cursors {times values ui pre post} {
     set peak [peak $times $values]
     set samples {}
     for {set j -$pre} {$j <= $post} {incr j} {
-        lappend samples [At $times $values [expr {$peak + $j * $ui}]]
+        lappend samples [eye::interp $times $values [expr {$peak + $j * $ui}]]
     }
     list $peak $samples
 }
