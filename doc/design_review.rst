@@ -121,10 +121,10 @@ A second review read the plan for drawing the core, the as-built cells and bench
    * - D4
      - No fault can move a model figure.
      - medium
-     - Not built yet. The model and its rows are on the pending list.
-     - None yet.
+     - The model bench prints the model's own code-1111111 boost and its 10 dB-channel eye, held by rows model_code7_boost (at least 6 dB) and model_eye (at least 100 mV) at five corners. The committed table's drift from a fresh fit is a response difference at 10 MHz and 625 MHz with a row of its own, model_drift. A missing table leaves the drift row without a figure, and the bench exits non-zero only when a simulation or a fit fails.
+     - Fault r1_fixed_length (every switched unit's R1 at 6 um in the schematic and the layout script) against model_code7_boost, which falls to 5.42 dB at ff_hot.
    * - D5
      - The CI budget left out the extracted netlist, which is about six times slower to simulate.
      - medium
-     - ff_hot replaced the project's four rows at ff, 125 C, 1.62 V. One extracted PRBS corner and one offset sample were timed from the first extraction, and the budget was redone from them.
+     - ff_hot replaced the project's four rows at ff, 125 C, 1.62 V. One extracted PRBS corner and one offset sample were timed from the first extraction, and the budget was redone from them. With the model and logic benches added, the PRBS transients' step cap went from 5 ps to 10 ps.
      - CI prints its wall time, and the README records it with each bench's run time.
