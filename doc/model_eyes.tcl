@@ -41,7 +41,7 @@ foreach loss $channels {
     for {set code 0} {$code <= 7} {incr code} {
         set cells {}
         foreach corner $corners {
-            set value [format %.0f $figure($corner,eye_${loss}db_code${code}_mv)]
+            set value [expr {round($figure($corner,eye_${loss}db_code${code}_mv))}]
             if {$figure($corner,best_${loss}db_code) == $code} {
                 set value "**$value**"
             }
@@ -75,18 +75,18 @@ foreach loss $channels {
         lappend curves "'[file join $work model_eyes.dat]' using 1:$column with linespoints title '$corner'"
         incr column
     }
-    lappend plots "set title '$loss dB channel'\nplot [join $curves {, }]"
+    set key [expr {$loss == 6 ? "bottom right" : "top left"}]
+    lappend plots "set title '$loss dB channel'\nset key $key\nplot [join $curves {, }]"
 }
 set handle [open [file join $work model_eyes.gp] w]
-puts $handle "set terminal pngcairo size 960,340 font ',9'
+puts $handle "set terminal pngcairo size 960,340 font ',9' noenhanced
 set output '[file join $root doc img model_eyes.png]'
 set multiplot layout 1,3
 set xlabel 'boost code (units peaking)'
 set ylabel 'eye height (mV)'
 set xrange \[0:7\]
-set yrange \[0:800\]
+set yrange \[-100:800\]
 set grid
-set key bottom right
 [join $plots \n]
 unset multiplot"
 close $handle
