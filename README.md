@@ -1,13 +1,13 @@
 # Seiche-boost
 
-Seiche-boost is the receive front end of a 1.25 Gb/s chip-to-chip serial port on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 125 C). The channel signal is terminated and AC-coupled on die, equalized by a CTLE whose load is a segmented PMOS active inductor, amplified by a resistor-loaded post-amplifier and decided by a StrongARM slicer on the rising edge of the sampling clock. A mirror tree fed from a 20 uA reference pin biases every block.
+Seiche-boost is the receive front end of a 1.25 Gb/s chip-to-chip serial port on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 125 C). The channel signal is terminated and AC-coupled on die, equalized by a CTLE whose load is a segmented PMOS active inductor, amplified by a resistor-loaded post-amplifier and decided by a StrongARM slicer on the rising edge of the sampling clock. A mirror tree fed from a 20 uA reference pin biases every block. A Verilog-A model of the equalizer and post-amplifier, fitted to the extracted core at each corner, and a sign-sign adaptation of the boost code in SystemVerilog come with the chain.
 
 ```
 .ci/setup
 make main
 ```
 
-The first command installs the Debian packages the project uses and checks the machine's tools. The second draws the core (`make layout`), runs the main job, the PRBS7 bench through the 10 dB channel at tt on the extracted core, and the tests of the measurement code. `make check` is the test command that CI runs: the tests, the layout, then `signoff run` on each configuration in signoff/, then the pending list.
+The first command installs the Debian packages the project uses and checks the machine's tools. The second draws the core (`make layout`), runs the main job, the PRBS7 bench through the 10 dB channel at tt on the extracted core, and the tests of the measurement and fitting code. `make check` is the test command that CI runs: the tests, the layout, then `signoff run` on each configuration in signoff/, then the pending list.
 
 ```
  inp ──┐                                                         ┌── monp/monn
@@ -22,42 +22,53 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | configuration | kind | what it judges | verdict of this revision |
 |---|---|---|---|
-| signoff/seiche_boost.toml | models | every row of the specification on the whole chain, with eq_core extracted | SIGNOFF OPEN (model and logic rows pending) |
-| signoff/eq_core.toml | analog | DRC (KLayout and Magic), LVS, extraction and core_boost of the drawn core | SIGNOFF PASS |
+| signoff/seiche_boost.toml | models | every row of the specification on the whole chain with eq_core extracted, the model, the adaptation logic, four planted faults | SIGNOFF PASS |
+| signoff/eq_core.toml | analog | DRC (KLayout and Magic), LVS, extraction and core_boost of the drawn core, one layout fault | SIGNOFF PASS |
+
+The pending list still holds the adaptation front end (error slicer, level DAC, full-rate capture and clock divider), which is not built. It has no row in the specification, so nothing fails under it.
 
 ## Results
 
-Figures from `make check` of this revision (1495 s of wall time on 8 cores). The equalizer and post-amplifier are simulated from the extraction of the drawn core, and the termination, slicer and bias from their schematics. signoff's table calls the chain's rows "on the schematic", because each bench also holds a schematic block. The core's own configuration gives the same boost figures on the layout alone.
+Figures from `make check` of this revision (1390 s of wall time on 8 cores). The equalizer and post-amplifier are simulated from the extraction of the drawn core, and the termination, slicer and bias from their schematics. signoff's table calls the chain's rows "on the schematic", because each bench also holds a schematic block. The core's own configuration gives the same boost figures on the layout alone. The model rows compare the Verilog-A model, fitted to the extraction at the same corner, with the transistors.
 
-| row | limit | worst | where | status |
+| row | limit | worst | where | view |
 |---|---|---|---|---|
-| boost at 625 MHz, code 1111111 | at least 6 dB | 7.19 dB | ff_hot | met |
-| DC gain spread over the codes | at most 1 dB | 0.0008 dB | ss_hot | met |
-| coupling corner | at most 1 MHz | 0.52 MHz | ff_cold | met |
-| PRBS7 errors at tt | 0 | 0 | tt | met |
-| PRBS7 errors at every corner | 0 | 0 | all five | met |
-| eye at the slicer input | at least 100 mV | 520 mV | ff_hot | met |
-| input-referred offset, 1-sigma of 30 samples | at most 8 mV | 5.50 mV | tt | met |
-| supply power | at most 16 mW | 11.3 mW | tt | met |
-| eye at 1.5 Gb/s (stretch) | at least 60 mV | 446 mV | ss_hot | met |
-| core_boost, drawn core alone | at least 6 dB | 7.19 dB | ff_hot | met |
-| model boost error | at most 1 dB | | | pending, no model yet |
-| adaptation bench, reset, route, setup and hold | | | | pending, no logic yet |
+| boost at 625 MHz, code 1111111 | at least 6 dB | 7.19 dB | ff_hot | extracted |
+| DC gain spread over the codes | at most 1 dB | 0.0008 dB | ss_hot | extracted |
+| coupling corner | at most 1 MHz | 0.52 MHz | ff_cold | schematic |
+| PRBS7 errors at tt | 0 | 0 | tt | extracted core |
+| PRBS7 errors at every corner | 0 | 0 | all five | extracted core |
+| eye at the slicer input | at least 100 mV | 516 mV | ff_hot | extracted core |
+| input-referred offset, 1-sigma of 30 samples | at most 8 mV | 5.50 mV | tt | extracted core |
+| supply power | at most 16 mW | 11.3 mW | tt | extracted core |
+| eye at 1.5 Gb/s (stretch) | at least 60 mV | 446 mV | ss_hot | extracted core |
+| model boost error over the codes | at most 1 dB | 0.14 dB | ss_cold | model against extracted |
+| adaptation bench failures | 0 | 0 | all five tables | logic and model |
+| unknown outputs after reset | 0 | 0 | | logic |
+| route violations | 0 | 0 | | logic, routed |
+| setup slack, slow and fast, 5 % derate | at least 0 | 0.372 ns | slow | logic, routed |
+| hold slack, slow and fast, 5 % derate | at least 0 | 0.196 ns | fast | logic, routed |
+| core_boost, drawn core alone | at least 6 dB | 7.19 dB | ff_hot | extracted |
 
-The project's own rows add code 0000000 flatness (within 1 dB at 625 MHz, worst -0.89 dB at ff_hot), the smallest boost step between codes (at least 0.3 dB, worst 0.79 dB), the offset's core and slicer shares, the smallest unit current with 300 mVppd held on the input (at least 40 uA, worst 50 uA), both tail margins, the switch resistance against R1, the termination's input resistance (40 to 60 ohm, 41.8 to 59.3 ohm), the slicer's errors and delay, the bias branches and the bench channel's loss. The full table, the layout and the offset at more seeds and corners are in doc/datasheet.md.
+The project's own rows add code 0000000 flatness (within 1 dB at 625 MHz, worst -0.89 dB at ff_hot), the smallest boost step between codes (at least 0.3 dB, worst 0.79 dB), the offset's core and slicer shares, the smallest unit current with 300 mVppd held on the input (at least 40 uA, worst 50 uA), both tail margins, the switch resistance against R1, the termination's input resistance (40 to 60 ohm, 41.8 to 59.3 ohm), the slicer's errors and delay, the bias branches, the bench channel's loss, and three model rows: the model's own code-1111111 boost (at least 6 dB, worst 7.15 dB), its eye through the 10 dB channel (at least 100 mV, worst 513 mV) and the drift of the committed parameter table from a fresh fit (at most 0.25 dB, worst 0.0001 dB). The full table, the model eyes, the layout and the offset at more seeds and corners are in doc/datasheet.md. The adaptation loop is described in doc/adaptation.md.
+
+The planted faults, all caught in the same run: r1_to_vdd (gain_spread), swapped_switch_polarity (code0_boost), r1_fixed_length (model_code7_boost), vote_sign (adapt_bench), and in the core's configuration degeneration_open (LVS).
 
 ### Run time
 
-The serial path is the layout script (7 s), DRC, LVS and extraction (about 25 s), then the PRBS bench at one corner. signoff starts the 30 offset samples before the eye rows at 1.5 Gb/s, so those two transients form the tail of the run.
+The serial path is the layout script, DRC, LVS and extraction (about 30 s), then the PRBS bench at one corner. The PRBS transients cap their time step at 10 ps, which took a quarter to a half off their run time against 5 ps.
 
 | bench | wall time of one run | runs in CI |
 |---|---|---|
-| prbs (rank, two candidates, one error count) | 786 to 854 s a corner | 5 |
-| prbs_1g5 (rank, two candidates) | 453 to 476 s a corner | 2 |
-| offset | 82 to 144 s a sample | 30 |
-| ac (eight codes) | 26 to 39 s a corner | 5, plus 5 for each circuit fault and 5 in the core's configuration |
-| term, unit, op, slicer, bias, channel | at most 1 s each | 5 each |
-| faults | 71 s for both circuit faults, 8 s for the layout fault | |
+| prbs (rank, two candidates, one error count) | 525 to 627 s a corner | 5 |
+| prbs_1g5 (rank, two candidates) | 268 to 314 s a corner | 2 |
+| offset | 97 to 177 s a sample | 30 |
+| ac (eight codes) | 29 to 47 s a corner | 5, plus 5 for each of two circuit faults and 5 in the core's configuration |
+| model (transistor AC and DC, fit, model AC and eye) | 49 to 68 s a corner | 5, plus 5 for the model fault |
+| adapt_bench (pulse responses, loop in Icarus) | 58 s | 1, plus 1 for the logic fault |
+| adapt_flow (stock OpenROAD flow, two cores) | 141 s | 1 |
+| term, unit, op, slicer, bias, channel | at most 2 s each | 5 each |
+| faults | 196 s for the four faults of the chain, 12 s for the layout fault | |
 
 ## Ports
 
@@ -77,11 +88,14 @@ The serial path is the layout script (7 s), DRC, LVS and extraction (about 25 s)
 |---|---|
 | cells | one hand-written SPICE subcircuit a file: rx_term, eq_unit, eq, pa, slicer, bias, eq_core, the top seiche_boost and the estimated wire loads |
 | layout | eq_core.tcl, the Magic script that draws the core from the kit's generators, and its three parts (the unit array, the input pair with its tails, the post-amplifier) |
-| benches | ngspice decks, the PRBS7 command bench (prbs.tcl) and the bench channel |
-| tools | Tcl measurement code: raw-file reader, eye, PRBS7 and delay |
-| tests | tcltest tests of the measurement code, their inputs in tests/cases and the planted faults in tests/faults |
-| crossings | the configuration of the crossings of passives against transistors, run outside CI by `make crossings` |
+| model | eq_core.va, the Verilog-A model of the core, and params/, its fitted tables for the five corners (generated by `make model-params`) |
+| rtl | adapt.sv, the sign-sign adaptation of the boost code and the data level |
+| flow | the stock OpenROAD flow's configuration and constraints for the adaptation block |
+| benches | ngspice decks, the command benches (PRBS7, model, model eyes, pulse responses, adaptation loop and flow) with their Icarus testbenches, and the bench channel |
+| tools | Tcl measurement and fitting code: raw-file reader, ngspice runner, eye, PRBS, delay, pulse sampling, the model fitter and the model chain |
+| tests | tcltest tests of the measurement and fitting code, their inputs in tests/cases and the planted faults in tests/faults |
+| crossings, records | configurations run outside CI: the crossings of passives against transistors (`make crossings`) and the model eyes (`make model-eyes`) |
 | signoff | the two sign-off configurations, the locked limits and the pending list |
-| doc | datasheet, crossings, design review, design failures, and the plot and layout-picture scripts |
+| doc | datasheet, adaptation note, crossings, design review, design failures, and the plot and layout-picture scripts |
 
-`make layout` writes build/layout/eq_core.gds; no GDS or extraction is committed. `make plots` remakes the response and eye plots in doc/img from the tt runs of the last `make check`, and needs gnuplot (Debian package gnuplot-nox). `make layout-png` draws doc/img/eq_core_layout.png with the klayout module of $PYTHON_EXE.
+`make layout` writes build/layout/eq_core.gds; no GDS or extraction is committed. `make model-params` refits the model at the five corners and writes model/params/. `make model-eyes` runs the 4000-bit model eyes (about 10 minutes on 5 cores) and writes their table and doc/img/model_eyes.png. `make plots` remakes the response and eye plots in doc/img from the runs of the last `make check`, and needs gnuplot (Debian package gnuplot-nox), as does `make model-eyes`. `make layout-png` draws doc/img/eq_core_layout.png with the klayout module of $PYTHON_EXE.

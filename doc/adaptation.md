@@ -55,7 +55,7 @@ The bench prints `failures` (each failure also on its own line) and `unknown_out
 
 ## Results
 
-From `signoff sim signoff/seiche_boost.toml adapt_bench` of this revision, 72 s of wall time (pulse responses 43 s, the loop in Icarus 29 s).
+From `make check` of this revision (the adapt_bench run of `signoff run signoff/seiche_boost.toml`), 58 s of wall time (pulse responses 38 s, the loop in Icarus 21 s).
 
 | figure | limit | value |
 |---|---|---|
@@ -64,17 +64,17 @@ From `signoff sim signoff/seiche_boost.toml adapt_bench` of this revision, 72 s 
 
 | corner | updates to settle from 0000000 | from 1111111 | codes held, 6 / 10 / 14 dB | best codes |
 |---|---|---|---|---|
-| tt | 399 | 306 | 4-5 / 6-7 / 7 | 4 / 6 / 7 |
-| ss_hot | 682 | 404 | 4-5 / 6-7 / 7 | 5 / 7 / 7 |
-| ss_cold | 402 | 304 | 4 / 5-6 / 7 | 4 / 6 / 7 |
-| ff_cold | 399 | 211 | 3-4 / 5-6 / 7 | 4 / 6 / 7 |
-| ff_hot | 416 | 211 | 5-6 / 7 / 7 | 5 / 7 / 7 |
+| tt | 399 | 270 | 4-5 / 6-7 / 7 | 4 / 6 / 7 |
+| ss_hot | 682 | 328 | 4-5 / 6-7 / 7 | 5 / 7 / 7 |
+| ss_cold | 402 | 323 | 4-5 / 5-6 / 7 | 4 / 6 / 7 |
+| ff_cold | 401 | 211 | 3-4 / 5-6 / 7 | 4 / 6 / 7 |
+| ff_hot | 416 | 228 | 5-6 / 7 / 7 | 5 / 7 / 7 |
 
-Settling is the worst over the three channels and both start levels. The worst-case eye at the best code falls to 116 mV at ff_hot through the 14 dB channel, and the 14 dB channel's eye at code 0000000 is closed at every corner.
+Settling is the worst over the three channels and both start levels. The worst-case eye of the pulse responses at the best code falls to 116 mV at ff_hot through the 14 dB channel, and the 14 dB channel's eye at code 0000000 is closed at every corner.
 
 ## Logic fault
 
-tests/faults/vote_sign.patch makes the vote e(k) XOR d(k-1). The code then steps away from the one that clears the first postcursor and runs to 0000000 or 1111111. With it, the bench reports 57 failures.
+tests/faults/vote_sign.patch makes the vote e(k) XOR d(k-1). The code then steps away from the one that clears the first postcursor and runs to 0000000 or 1111111. With it, the bench reports 57 failures, and signoff's fault run catches it on the adapt_bench row.
 
 ## Flow
 
@@ -90,4 +90,4 @@ The bench adapt_flow (benches/adapt_flow.tcl) runs the stock OpenROAD flow on sk
 | setup_slack_ns | at least 0 | 0.372 |
 | hold_slack_ns | at least 0 | 0.196 |
 
-The run took 171 s of wall time. The worst setup path runs at the slow corner from the registered error decision through the level's increment into the level register.
+The figures are from `make check` of this revision, where the flow took 141 s of wall time. The worst setup path runs at the slow corner from the registered error decision through the level's increment into the level register.

@@ -1,8 +1,28 @@
 # Seiche-boost datasheet
 
-Seiche-boost terminates, equalizes, amplifies and slices a 1.25 Gb/s NRZ signal from a lossy chip-to-chip channel. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and takes a 20 uA reference current, a seven-bit thermometer boost code and a 1.25 GHz sampling clock.
+Seiche-boost terminates, equalizes, amplifies and slices a 1.25 Gb/s NRZ signal from a lossy chip-to-chip channel. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C and takes a 20 uA reference current, a seven-bit thermometer boost code and a 1.25 GHz sampling clock. The boost code can come from the pins or from a sign-sign adaptation loop, which is delivered as RTL with a Verilog-A model of the equalizer for system simulation.
 
-The equalizer and post-amplifier (eq_core) are drawn. Every figure marked extracted comes from the C-only extraction of build/layout/eq_core.gds, which layout/eq_core.tcl draws. The termination, slicer and bias tree are simulated from their schematics with junction areas and estimated wire loads. Unless a line says otherwise, the figures come from `make check` (`signoff run` of signoff/seiche_boost.toml and signoff/eq_core.toml) of this revision, with a wall time of 1495 s on 8 cores.
+Every figure below names the view it comes from:
+
+- extracted: the C-only extraction of the drawn equalizer and post-amplifier (eq_core, drawn by layout/eq_core.tcl into build/layout/eq_core.gds);
+- extracted core: a chain bench with the extracted eq_core and the schematics of the termination, slicer and bias tree (junction areas and estimated wire loads included);
+- schematic: the hand-written SPICE cells;
+- model: the Verilog-A model of eq_core with the parameter tables fitted to its extraction;
+- logic: the adaptation RTL in Icarus or through the stock OpenROAD flow on sky130hd.
+
+Unless a line says otherwise, the figures come from `make check` of this revision (`signoff run` of signoff/seiche_boost.toml and signoff/eq_core.toml), which took 1390 s of wall time on 8 cores. Both configurations ended SIGNOFF PASS. The one item on the pending list is the adaptation front end that is not drawn yet (see Limits).
+
+## Block diagram
+
+```
+ inp ──┐                                                         ┌── monp/monn
+ inn ──┤ rx_term ──> eq (2 x [7 eq_unit + 1 fixed unit]) ──> pa ─┴──> slicer ──> dout/doutb
+       │ 50 ohm, 4 pF, 100 kohm to 0.6 vdd  ^ code1..code7  ^            ^ clk
+ iref ─┴─> bias ── 50 uA branches ──────────┴───────────────┘
+           |<------------ eq_core (drawn) ------------>|
+
+ d(k), d(k-1), e(k) at clk/8 ──> adapt (RTL) ──> code1..code7, error-slicer level
+```
 
 ## Pins
 
@@ -16,6 +36,22 @@ The equalizer and post-amplifier (eq_core) are drawn. Every figure marked extrac
 | monp, monn | out | analog monitor of the post-amplifier output |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+The adaptation block's ports are listed in the adaptation note (doc/adaptation.md).
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 125 C |
+| data rate | 1.25 Gb/s NRZ (1.5 Gb/s as a stretch figure at the slow corners) |
+| input | 600 mVppd from 50 ohm a side, through a channel of 10 dB loss at 625 MHz |
+| reference current | 20 uA into iref |
+| sampling clock | 1.25 GHz CMOS, 50 ps 20-80 % edges, through 50 ohm |
+| adaptation clock | clk/8, 156.25 MHz |
+
+Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, res and cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low), ff_hot (1.62 V, 125 C, low).
+
 ## Operation
 
 The termination puts 50 ohm per side on the pads and couples the signal through 4 pF to the equalizer input, which 100 kohm resistors bias at 0.6 vdd. The high-pass corner is 0.30 to 0.52 MHz.
@@ -26,15 +62,130 @@ With 300 mVppd held on the input the smallest unit current is 50 uA. The post-am
 
 The StrongARM slicer samples on the rising clk edge, and an SR latch holds the decision for the next UI. With a 10 mV input it resolves in 112 to 200 ps from the clk pin edge.
 
+The adaptation block takes the decimated data decision d(k), the decision before it and the error decision e(k) at clk/8. A vote on e(k) XNOR d(k-1), counted only when d(k) is one, steps the boost code up or down one unit, and a second loop steps the error slicer's 6-bit data level toward the mean one-level. A mode pin chooses the code pins or the loop.
+
+## Figures over the corners
+
+Every row of the specification and of the project at five corners, from `make check` of this revision (the table is printed by `make table`). The offset rows are the 1-sigma of 30 fixed-seed mismatch samples at tt. Rows with a single value are held at tt alone.
+
+| row | limit | unit | view | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| boost | at least 6 | dB | extracted | 9.50 | 8.80 | 10.65 | 9.69 | 7.19 |
+| gain_spread | at most 1 | dB | extracted | 0.0006 | 0.0008 | 0.0008 | 0.0004 | 0.0005 |
+| coupling_corner | at most 1 | MHz | schematic | 0.40 | 0.30 | 0.33 | 0.52 | 0.48 |
+| prbs_typical | 0 | errors | extracted core | 0 | | | | |
+| prbs | 0 | errors | extracted core | 0 | 0 | 0 | 0 | 0 |
+| eye | at least 100 | mV | extracted core | 688 | 712 | 679 | 596 | 516 |
+| offset | at most 8 | mV | extracted core | 5.50 | | | | |
+| power | at most 16 | mW | extracted core | 11.3 | | | | |
+| eye_1g5 (stretch) | at least 60 | mV | extracted core | | 446 | 597 | | |
+| model_boost | at most 1 | dB | model against extracted | 0.10 | 0.03 | 0.14 | 0.14 | 0.04 |
+| adapt_bench | 0 | failures | logic and model | 0 | | | | |
+| adapt_reset | 0 | outputs | logic | 0 | | | | |
+| adapt_routed | 0 | violations | logic, routed | 0 | | | | |
+| adapt_setup | at least 0 | ns | logic, routed | 0.372 | | | | |
+| adapt_hold | at least 0 | ns | logic, routed | 0.196 | | | | |
+| code0_boost | -1 to 1 | dB | extracted | -0.39 | -0.72 | 0.32 | -0.16 | -0.89 |
+| boost_step | at least 0.3 | dB | extracted | 0.89 | 0.87 | 0.91 | 0.89 | 0.79 |
+| model_code7_boost | at least 6 | dB | model | 9.40 | 8.80 | 10.51 | 9.55 | 7.15 |
+| model_eye | at least 100 | mV | model | 672 | 719 | 720 | 562 | 513 |
+| model_drift | at most 0.25 | dB | model | 0 | 0 | 0 | 0.0001 | 0 |
+| offset_core | at most 8 | mV | extracted | 4.44 | | | | |
+| offset_slicer | at most 8 | mV | extracted core | 2.77 | | | | |
+| unit_current | at least 40 | uA | schematic | 57.9 | 65.2 | 51.5 | 50.2 | 61.2 |
+| eq_tail_margin | at least 0.05 | V | schematic | 0.279 | 0.137 | 0.123 | 0.426 | 0.237 |
+| pa_tail_margin | at least 0.05 | V | schematic | 0.476 | 0.307 | 0.106 | 0.689 | 0.552 |
+| switch_resistance (Ron/R1) | at most 0.05 | | schematic | 0.015 | 0.020 | 0.036 | 0.011 | 0.016 |
+| term_resistance | 40 to 60 | ohm | schematic | 49.9 | 59.3 | 55.2 | 41.8 | 44.9 |
+| slicer_errors | 0 | errors | schematic | 0 | 0 | 0 | 0 | 0 |
+| slicer_delay | at most 250 | ps | schematic | 144 | 200 | 180 | 112 | 157 |
+| bias branches | 47.5 to 52.5 | uA | schematic | 49.65 | 49.44 | 48.43 | 49.95 | 49.61 |
+| channel_loss | 9.5 to 10.5 | dB | bench channel | 9.99 | 9.84 | 9.90 | 10.13 | 10.07 |
+
+signoff's own table calls the chain's rows "on the schematic", because each bench also holds a schematic cell (the slicer at least). The core's own configuration runs the same ac deck and labels its figures as from the layout, with the same boost values. The PRBS benches chose code 1111111 at every corner but ss_cold, where code 6 gave the larger eye.
+
 ## Response
 
 ![Gain from the equalizer input to the slicer input at tt for every code, extracted core](img/ac_codes.png)
 
-The ac bench at tt on the extracted core, with the slicer as load. The dashed line marks 625 MHz. Both plots are made by `make plots` (doc/plots.tcl) from the tt runs of `make check`.
+The ac bench at tt on the extracted core, with the slicer as load. The dashed line marks 625 MHz.
 
 ![Eye at the slicer input at tt, PRBS7 through the 10 dB channel at code 1111111, extracted core](img/eye_tt.png)
 
-The prbs bench at tt on the extracted core. The tt run chose code 1111111 (it ranked code 6 first by AC flatness and code 7 gave the larger eye). The 127 counted bits are folded over two UI. The small steps near 230 ps and 1030 ps are the slicer's kickback at the clk edges.
+![Eye at the slicer input at ff_hot, the corner with the smallest eye, extracted core](img/eye_ff_hot.png)
+
+The prbs bench at tt (688 mV) and at ff_hot (516 mV), both at code 1111111. The 127 counted bits are folded over two UI. The small steps at the clk edges are the slicer's kickback. The three plots are made by `make plots` (doc/plots.tcl) from the runs of `make check`.
+
+## Model
+
+model/eq_core.va realises, at each code k (the number of code pins high), H(s) = A0 (1 + s/wz) / ((1 + s/(Q w0) + s^2/w0^2)(1 + s/wp)) with ddt on internal nodes, followed by vlim tanh(v/vlim) on the differential output. Each input has a capacitance cin to vss. Each code pin adds a smooth step at half the supply, and the parameters are interpolated between neighbouring codes, so a loop can move the code during a transient. OpenVAF compiles it for ngspice (`pre_osdi` in the deck).
+
+tools/fit.tcl fits A0, wz, w0, Q and wp of every code to the complex AC response of the extracted core from 10 MHz to 3 GHz at the same corner, by Levenberg-Marquardt from six fixed start points, and vlim to the DC transfer. The model bench (benches/model.tcl) runs the transistors, fits, compiles the model, runs its AC and prints boost_error_db, the worst difference of the 625 MHz boost over the codes.
+
+| corner | boost error, worst code (dB) | fitted Q over the codes | vlim (V) | cin (fF) | model code-7 boost (dB) | model eye, 10 dB, PRBS7 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.10 | 0.29 to 0.49 | 0.61 | 122 | 9.40 | 672 |
+| ss_hot | 0.03 | 0.28 to 0.49 | 0.73 | 122 | 8.80 | 719 |
+| ss_cold | 0.14 | 0.38 to 0.55 | 0.63 | 118 | 10.51 | 720 |
+| ff_cold | 0.14 | 0.29 to 0.48 | 0.52 | 123 | 9.55 | 562 |
+| ff_hot | 0.04 | 0.29 to 0.39 | 0.56 | 129 | 7.15 | 513 |
+
+On the extraction the fitted Q stays at or below 0.55, so the load's poles are real or barely complex at every code. `make model-params` writes the tables of the five corners into model/params/, and the model bench prints how far the committed table of its corner lies from its fresh fit (row model_drift).
+
+### Model eyes
+
+4000 counted bits of PRBS15 after 500 settling bits, from the committed tables, through the termination and the bench channel at 6, 10 and 14 dB, measured at the model output. They were run once outside CI with `make model-eyes` (`signoff run records/model_eyes.toml`, then doc/model_eyes.tcl), which ended SIGNOFF PASS with the best eye of every channel at or above 100 mV at every corner, in 9.5 minutes on 5 cores. The best code of each corner is in bold.
+
+| 6 dB channel, eye (mV) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| code 0 | 341 | 370 | 400 | 292 | 253 |
+| code 1 | 433 | 470 | 501 | 369 | 321 |
+| code 2 | 504 | 522 | 559 | 436 | 386 |
+| code 3 | 549 | 559 | 606 | 491 | 425 |
+| code 4 | 613 | 616 | 671 | 550 | 466 |
+| code 5 | 661 | 698 | 703 | **570** | 523 |
+| code 6 | 673 | 737 | **708** | 567 | 555 |
+| code 7 | **673** | **746** | 706 | 558 | **561** |
+
+| 10 dB channel, eye (mV) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| code 0 | 94 | 110 | 143 | 74 | 50 |
+| code 1 | 171 | 194 | 229 | 139 | 104 |
+| code 2 | 264 | 295 | 333 | 215 | 168 |
+| code 3 | 330 | 357 | 393 | 277 | 237 |
+| code 4 | 380 | 386 | 441 | 324 | 270 |
+| code 5 | 446 | 437 | 514 | 389 | 312 |
+| code 6 | 549 | 536 | 618 | 470 | 370 |
+| code 7 | **603** | **660** | **659** | **498** | **451** |
+
+| 14 dB channel, eye (mV) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| code 0 | -83 | -78 | -52 | -81 | -90 |
+| code 1 | -24 | -13 | 15 | -32 | -49 |
+| code 2 | 48 | 67 | 98 | 27 | 0 |
+| code 3 | 136 | 163 | 194 | 98 | 57 |
+| code 4 | 172 | 193 | 223 | 142 | 114 |
+| code 5 | 208 | 213 | 259 | 180 | 134 |
+| code 6 | 272 | 258 | 333 | 243 | 166 |
+| code 7 | **397** | **369** | **476** | **343** | **220** |
+
+![Model eye height over the boost code for the 6, 10 and 14 dB channels at five corners](img/model_eyes.png)
+
+The 14 dB channel closes the eye at code 0000000 at every corner, and at ff_hot code 1111111 leaves 220 mV. Through the 6 dB channel the eye flattens above code 5, where the model's output limit takes over.
+
+## Adaptation logic
+
+rtl/adapt.sv has 24 flip-flops. Its bench closes the loop in Icarus around the model's pulse responses through the 6, 10 and 14 dB channels at every corner, from start codes 0000000 and 1111111 and start levels 0 and 63 (60 cases). Every case settled within one code of the code with the largest eye and within one level step of the mean one-level, with 0 failures and 0 unknown outputs after reset. The stock OpenROAD flow on sky130hd, with the kit's ss_n40C_1v60 and ff_n40C_1v95 views and a 5 % derate, routed the block with 0 violations, 0.372 ns of setup slack and 0.196 ns of hold slack at 156.25 MHz.
+
+| corner | updates to settle from 0000000 | from 1111111 |
+|---|---|---|
+| tt | 399 | 270 |
+| ss_hot | 682 | 328 |
+| ss_cold | 402 | 323 |
+| ff_cold | 401 | 211 |
+| ff_hot | 416 | 228 |
+
+The loop, its bench and the flow are described in the adaptation note (doc/adaptation.md).
 
 ## Layout
 
@@ -56,32 +207,6 @@ The image is drawn from build/layout/eq_core.gds by `make layout-png` (doc/layou
 | extracted devices (fingers and dummies) | 509 |
 
 The core's own configuration, signoff/eq_core.toml, ended SIGNOFF PASS: zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match, and core_boost met on the extraction at five corners.
-
-## Figures over the corners
-
-Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, res and cap high), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low), ff_hot (1.62 V, 125 C, low). The table was printed by `make table` (doc/table.tcl) from the values of `make check`. The view column says where each figure comes from.
-
-| row | unit | view | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| boost | dB | extracted | 9.503 | 8.799 | 10.65 | 9.69 | 7.187 |
-| gain_spread | dB | extracted | 0.0006 | 0.0008 | 0.0008 | 0.0004 | 0.0005 |
-| coupling_corner | MHz | schematic | 0.3962 | 0.3022 | 0.3302 | 0.5224 | 0.4785 |
-| prbs errors | errors | extracted core | 0 | 0 | 0 | 0 | 0 |
-| eye | mV | extracted core | 687.4 | 712.1 | 681.4 | 596.2 | 520.5 |
-| eye at 1.5 Gb/s | mV | extracted core | | 445.8 | 597.1 | | |
-| power | mW | extracted core | 11.3 | | | | |
-| code0_boost | dB | extracted | -0.394 | -0.721 | 0.317 | -0.161 | -0.892 |
-| boost_step | dB | extracted | 0.890 | 0.870 | 0.913 | 0.893 | 0.791 |
-| unit_current | uA | schematic | 57.9 | 65.2 | 51.5 | 50.2 | 61.2 |
-| eq_tail_margin | V | schematic | 0.279 | 0.137 | 0.123 | 0.426 | 0.237 |
-| pa_tail_margin | V | schematic | 0.476 | 0.307 | 0.106 | 0.689 | 0.552 |
-| switch_resistance (Ron/R1) | | schematic | 0.015 | 0.020 | 0.036 | 0.011 | 0.016 |
-| term_resistance | ohm | schematic | 49.86 | 59.32 | 55.23 | 41.83 | 44.91 |
-| slicer_delay | ps | schematic | 144.2 | 199.8 | 179.6 | 111.7 | 156.5 |
-| bias branches | uA | schematic | 49.65 | 49.44 | 48.43 | 49.95 | 49.61 |
-| channel_loss | dB | bench channel | 9.985 | 9.843 | 9.901 | 10.13 | 10.07 |
-
-"Extracted core" means the chain with the extracted eq_core and the schematics of the other blocks. signoff's own table calls these rows "on the schematic", because each bench also holds a schematic cell (the slicer at least). The core's own configuration runs the same ac deck and labels its figures as from the layout, with the same boost values.
 
 ## Before and after extraction
 
@@ -122,8 +247,22 @@ signoff sim signoff/seiche_boost.toml offset --corner ff_cold
 
 The crossings of passives against transistors were run once outside CI with `make crossings`. Every row held at all four crossings. The figures and the thin margins are in doc/crossings.md.
 
+## Faults
+
+Four planted faults run in every `make check` and were all caught.
+
+| fault | slip | caught by | figure |
+|---|---|---|---|
+| r1_to_vdd | every switched unit's R1 returned to vdd in place of its drain, in the schematic and the layout script | gain_spread | 8.80 dB at ss_cold |
+| swapped_switch_polarity | both halves of every diode switch take the swapped code polarity, in both | code0_boost | 10.65 dB at ss_cold |
+| r1_fixed_length | every switched unit's R1 at the fixed unit's 6 um, in both | model_code7_boost | 5.42 dB at ff_hot |
+| vote_sign | the vote is e(k) XOR d(k-1) in the RTL | adapt_bench | 57 failures |
+| degeneration_open (eq_core.toml) | the degeneration resistor left open at one end, layout script only | LVS | mismatch |
+
 ## Limits of this revision
 
+- The error slicer with its level DAC, the full-rate capture of d(k-1) and e(k) and the clk/8 divider are not built. The adaptation bench takes its decisions from the model's pulse responses instead, and the row adaptation_cells stays on the pending list.
+- The adaptation bench superposes the model's pulse responses, which leaves out the model's output limit, and its pulse decks take the termination and the channel at tt for every corner's table.
+- The fitted parameters move smoothly from code to code at four corners. At ss_cold, codes 0 to 5 put the pole pair near 2 GHz and the real pole near 150 MHz, and codes 6 and 7 the other way round, so a code change between 5 and 6 during a transient passes through in-between responses that no code has. No bench changes the code during a transient.
 - The locked-seed offset on the extraction is 5.50 mV, on the edge of the 5.5 mV that the drawn core aims for, with 2.5 mV of margin to the specification's 8 mV.
 - Boost at ff_hot is 7.19 dB on the extraction, above the 6 dB limit but below the 7.5 dB the drawn core aims for. The equalizer outputs carry 183 fF of extracted wiring, mostly the load devices' own drain and source strips.
-- The Verilog-A model, the model eyes and the adaptation logic are not built yet. They are listed in signoff/pending.

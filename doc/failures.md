@@ -76,3 +76,7 @@ The first model wrote each state equation as ddt(V(x1)) / w0 - V(x2), with w0 ta
 ## Model bench DC transfer never finished
 
 The DC transfer sweep for the output limit first ran in the same circuit as the eight AC copies and their slicer loads. Every sweep point fell back to gmin stepping, and the tt run was stopped after 11 minutes. The sweep now runs on one core of its own with no slicer, whose input draws no DC current, and takes about 8 s.
+
+## Adaptation votes counted the wrong way
+
+The first adaptation RTL added each vote as a signed 1'sd1, which in a one-bit signed field is -1, so both counts ran down whatever the vote and the loop never settled. The closed-loop bench showed it on its first run. The counts now add and subtract a plain 1. The first flow run, which timed that version, was repeated on the corrected RTL.
