@@ -36,7 +36,7 @@ Unless a line says otherwise, the figures come from `make check` of this revisio
 | monp, monn | out | analog monitor of the post-amplifier output |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The adaptation block's ports are listed in the adaptation note (doc/adaptation.md).
+The adaptation block's ports are listed in the note "Adaptation logic".
 
 ## Operating conditions
 
@@ -185,7 +185,7 @@ rtl/adapt.sv has 24 flip-flops. Its bench closes the loop in Icarus around the m
 | ff_cold | 401 | 211 |
 | ff_hot | 416 | 228 |
 
-The loop, its bench and the flow are described in the adaptation note (doc/adaptation.md).
+The loop, its bench and the flow are described in the note "Adaptation logic".
 
 ## Layout
 
