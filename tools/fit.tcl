@@ -364,10 +364,10 @@ proc fit::SlopeAtZero {inputs outputs} {
 }
 
 # WORSTS
-# The entry of largest magnitude, as {index value}. A tie goes to the first.
-proc fit::worst {values} {
+# Index of the largest key, keys being the values or their magnitudes. A tie goes to the first.
+proc fit::Largest {values what key} {
     if {[llength $values] == 0} {
-        error "fit: no values to pick a worst from"
+        error "fit: no values to pick a $what from"
     }
     set index 0
     set best 0
@@ -375,31 +375,31 @@ proc fit::worst {values} {
         if {![string is double -strict $value]} {
             error "fit: '$value' is not a number"
         }
-        if {abs($value) > abs([lindex $values $best])} {
+        if {[$key $value] > [$key [lindex $values $best]]} {
             set best $index
         }
         incr index
     }
+    return $best
+}
+
+proc fit::Magnitude {value} {
+    expr {abs($value)}
+}
+
+proc fit::Value {value} {
+    return $value
+}
+
+# The entry of largest magnitude, as {index magnitude}
+proc fit::worst {values} {
+    set best [Largest $values worst Magnitude]
     list $best [expr {abs([lindex $values $best])}]
 }
 
-# The entry of largest value, as {index value}, for the best eye over the codes. A tie goes
-# to the first.
+# The entry of largest value, as {index value}, for the best eye over the codes
 proc fit::best {values} {
-    if {[llength $values] == 0} {
-        error "fit: no values to pick a best from"
-    }
-    set index 0
-    set best 0
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "fit: '$value' is not a number"
-        }
-        if {$value > [lindex $values $best]} {
-            set best $index
-        }
-        incr index
-    }
+    set best [Largest $values best Value]
     list $best [lindex $values $best]
 }
 
