@@ -15,10 +15,11 @@ vclk clksrc 0 pulse(0 {vdd} 0.4n 83p 83p 317p 0.8n)
 rclk clksrc clk 50
 
 * RAMP
-* The differential input ramps from -30 mV to +30 mV and back at 0.6 mV a clock cycle. Taking the
-* mean of the two switching points cancels both the slicer's hysteresis and the chain's delay.
-vrp rampp vcm pwl(0 -15m 2n -15m 82n 15m 162n -15m)
-vrn rampn vcm pwl(0 15m 2n 15m 82n -15m 162n 15m)
+* The differential input ramps from -30 mV to +30 mV and back at 1.2 mV a clock cycle. Taking the
+* mean of the two switching points cancels both the slicer's hysteresis and the chain's delay. Half
+* this rate moved no sample's offset by more than 0.33 mV, at twice the run time.
+vrp rampp vcm pwl(0 -15m 2n -15m 42n 15m 82n -15m)
+vrn rampn vcm pwl(0 15m 2n 15m 42n -15m 82n 15m)
 vshiftp rampp shiftp 0
 vshiftn rampn shiftn 0
 rsp shiftp inp 50
@@ -54,11 +55,11 @@ set s_core_gain = "$&core_gain"
 alter vshiftp dc=0
 alter vshiftn dc=0
 
-tran 5p 162n 0 10p
+tran 5p 82n 0 10p
 let vin = v(inp) - v(inn)
 let half = v(vdd) / 2
-meas tran t_up when v(dout)=half rise=1 from=3n to=82n
-meas tran t_down when v(dout)=half fall=1 from=83n to=162n
+meas tran t_up when v(dout)=half rise=1 from=3n to=42n
+meas tran t_down when v(dout)=half fall=1 from=43n to=82n
 meas tran v_up find vin at=t_up
 meas tran v_down find vin at=t_down
 let offset_mv = 1000 * (v_up + v_down) / 2
