@@ -126,5 +126,5 @@ A second review read the plan for drawing the core, the as-built cells and bench
    * - D5
      - The CI budget left out the extracted netlist, which is about six times slower to simulate.
      - medium
-     - ff_hot replaced the project's four rows at ff, 125 C, 1.62 V. One extracted PRBS corner and one offset sample were timed from the first extraction, and the budget was redone from them. With the model and logic benches added, the PRBS transients' step cap went from 5 ps to 10 ps.
+     - ff_hot replaced the project's four rows at ff, 125 C, 1.62 V. One extracted PRBS corner and one offset sample were timed from the first extraction, and the budget was redone from them. With the model and logic benches added, the PRBS transients' step cap went from 5 ps to 10 ps and the offset ramp doubled its rate, and CI took 1126 s on a clean clone.
      - CI prints its wall time, and the README records it with each bench's run time.

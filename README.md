@@ -29,7 +29,7 @@ The pending list still holds the adaptation front end (error slicer, level DAC, 
 
 ## Results
 
-Figures from `make check` of this revision (1390 s of wall time on 8 cores). The equalizer and post-amplifier are simulated from the extraction of the drawn core, and the termination, slicer and bias from their schematics. signoff's table calls the chain's rows "on the schematic", because each bench also holds a schematic block. The core's own configuration gives the same boost figures on the layout alone. The model rows compare the Verilog-A model, fitted to the extraction at the same corner, with the transistors.
+Figures from `make check` of this revision, run by `.ci/run` in a clean clone (1126 s of wall time on 8 cores). The equalizer and post-amplifier are simulated from the extraction of the drawn core, and the termination, slicer and bias from their schematics. signoff's table calls the chain's rows "on the schematic", because each bench also holds a schematic block. The core's own configuration gives the same boost figures on the layout alone. The model rows compare the Verilog-A model, fitted to the extraction at the same corner, with the transistors.
 
 | row | limit | worst | where | view |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ Figures from `make check` of this revision (1390 s of wall time on 8 cores). The
 | PRBS7 errors at tt | 0 | 0 | tt | extracted core |
 | PRBS7 errors at every corner | 0 | 0 | all five | extracted core |
 | eye at the slicer input | at least 100 mV | 516 mV | ff_hot | extracted core |
-| input-referred offset, 1-sigma of 30 samples | at most 8 mV | 5.50 mV | tt | extracted core |
+| input-referred offset, 1-sigma of 30 samples | at most 8 mV | 5.49 mV | tt | extracted core |
 | supply power | at most 16 mW | 11.3 mW | tt | extracted core |
 | eye at 1.5 Gb/s (stretch) | at least 60 mV | 446 mV | ss_hot | extracted core |
 | model boost error over the codes | at most 1 dB | 0.14 dB | ss_cold | model against extracted |
@@ -56,19 +56,19 @@ The planted faults, all caught in the same run: r1_to_vdd (gain_spread), swapped
 
 ### Run time
 
-The serial path is the layout script, DRC, LVS and extraction (about 30 s), then the PRBS bench at one corner. The PRBS transients cap their time step at 10 ps, which took a quarter to a half off their run time against 5 ps.
+The serial path is the layout script, DRC, LVS and extraction (about 30 s), then the PRBS bench at one corner. The PRBS transients cap their time step at 10 ps, which took a quarter to a half off their run time against 5 ps, and the offset bench ramps at 1.2 mV a clock cycle, which halved its run time against 0.6 mV.
 
 | bench | wall time of one run | runs in CI |
 |---|---|---|
-| prbs (rank, two candidates, one error count) | 525 to 627 s a corner | 5 |
-| prbs_1g5 (rank, two candidates) | 268 to 314 s a corner | 2 |
-| offset | 97 to 177 s a sample | 30 |
-| ac (eight codes) | 29 to 47 s a corner | 5, plus 5 for each of two circuit faults and 5 in the core's configuration |
-| model (transistor AC and DC, fit, model AC and eye) | 49 to 68 s a corner | 5, plus 5 for the model fault |
-| adapt_bench (pulse responses, loop in Icarus) | 58 s | 1, plus 1 for the logic fault |
-| adapt_flow (stock OpenROAD flow, two cores) | 141 s | 1 |
-| term, unit, op, slicer, bias, channel | at most 2 s each | 5 each |
-| faults | 196 s for the four faults of the chain, 12 s for the layout fault | |
+| prbs (rank, two candidates, one error count) | 502 to 587 s a corner | 5 |
+| prbs_1g5 (rank, two candidates) | 267 to 293 s a corner | 2 |
+| offset | 43 to 77 s a sample | 30 |
+| ac (eight codes) | 32 to 45 s a corner | 5, plus 5 for each of two circuit faults and 5 in the core's configuration |
+| model (transistor AC and DC, fit, model AC and eye) | 53 to 75 s a corner | 5, plus 5 for the model fault |
+| adapt_bench (pulse responses, loop in Icarus) | 52 s | 1, plus 1 for the logic fault |
+| adapt_flow (stock OpenROAD flow, two cores) | 126 s | 1 |
+| term, unit, op, slicer, bias, channel | at most 1 s each | 5 each |
+| faults | 178 s for the four faults of the chain, 13 s for the layout fault | |
 
 ## Ports
 

@@ -55,7 +55,7 @@ The bench prints `failures` (each failure also on its own line) and `unknown_out
 
 ## Results
 
-From `make check` of this revision (the adapt_bench run of `signoff run signoff/seiche_boost.toml`), 58 s of wall time (pulse responses 38 s, the loop in Icarus 21 s).
+From `make check` of this revision (the adapt_bench run of `signoff run signoff/seiche_boost.toml`, run by `.ci/run` in a clean clone), 52 s of wall time (pulse responses 34 s, the loop in Icarus 19 s).
 
 | figure | limit | value |
 |---|---|---|
@@ -90,4 +90,4 @@ The bench adapt_flow (benches/adapt_flow.tcl) runs the stock OpenROAD flow on sk
 | setup_slack_ns | at least 0 | 0.372 |
 | hold_slack_ns | at least 0 | 0.196 |
 
-The figures are from `make check` of this revision, where the flow took 141 s of wall time. The worst setup path runs at the slow corner from the registered error decision through the level's increment into the level register.
+The figures are from the same run, where the flow took 126 s of wall time. The worst setup path runs at the slow corner from the registered error decision through the level's increment into the level register.

@@ -10,7 +10,7 @@ Every figure below names the view it comes from:
 - model: the Verilog-A model of eq_core with the parameter tables fitted to its extraction;
 - logic: the adaptation RTL in Icarus or through the stock OpenROAD flow on sky130hd.
 
-Unless a line says otherwise, the figures come from `make check` of this revision (`signoff run` of signoff/seiche_boost.toml and signoff/eq_core.toml), which took 1390 s of wall time on 8 cores. Both configurations ended SIGNOFF PASS. The one item on the pending list is the adaptation front end that is not drawn yet (see Limits).
+Unless a line says otherwise, the figures come from `make check` of this revision (`signoff run` of signoff/seiche_boost.toml and signoff/eq_core.toml), run by `.ci/run` in a clean clone in 1126 s of wall time on 8 cores. Both configurations ended SIGNOFF PASS. The one item on the pending list is the adaptation front end that is not drawn yet (see Limits).
 
 ## Block diagram
 
@@ -76,7 +76,7 @@ Every row of the specification and of the project at five corners, from `make ch
 | prbs_typical | 0 | errors | extracted core | 0 | | | | |
 | prbs | 0 | errors | extracted core | 0 | 0 | 0 | 0 | 0 |
 | eye | at least 100 | mV | extracted core | 688 | 712 | 679 | 596 | 516 |
-| offset | at most 8 | mV | extracted core | 5.50 | | | | |
+| offset | at most 8 | mV | extracted core | 5.49 | | | | |
 | power | at most 16 | mW | extracted core | 11.3 | | | | |
 | eye_1g5 (stretch) | at least 60 | mV | extracted core | | 446 | 597 | | |
 | model_boost | at most 1 | dB | model against extracted | 0.10 | 0.03 | 0.14 | 0.14 | 0.04 |
@@ -91,7 +91,7 @@ Every row of the specification and of the project at five corners, from `make ch
 | model_eye | at least 100 | mV | model | 672 | 719 | 720 | 562 | 513 |
 | model_drift | at most 0.25 | dB | model | 0 | 0 | 0 | 0.0001 | 0 |
 | offset_core | at most 8 | mV | extracted | 4.44 | | | | |
-| offset_slicer | at most 8 | mV | extracted core | 2.77 | | | | |
+| offset_slicer | at most 8 | mV | extracted core | 2.85 | | | | |
 | unit_current | at least 40 | uA | schematic | 57.9 | 65.2 | 51.5 | 50.2 | 61.2 |
 | eq_tail_margin | at least 0.05 | V | schematic | 0.279 | 0.137 | 0.123 | 0.426 | 0.237 |
 | pa_tail_margin | at least 0.05 | V | schematic | 0.476 | 0.307 | 0.106 | 0.689 | 0.552 |
@@ -210,37 +210,37 @@ The core's own configuration, signoff/eq_core.toml, ended SIGNOFF PASS: zero DRC
 
 ## Before and after extraction
 
-The schematic figures come from `signoff sim signoff/seiche_boost.toml ac prbs --schematic` and `signoff sim signoff/seiche_boost.toml offset --schematic` of the same revision, and the extracted ones from `make check`.
+The schematic figures come from `signoff sim signoff/seiche_boost.toml ac prbs --schematic` and `signoff sim signoff/seiche_boost.toml offset --schematic --samples 30` of the same revision, and the extracted ones from `make check`.
 
 | figure | schematic | extracted |
 |---|---|---|
 | boost, worst corner (ff_hot) | 8.08 dB | 7.19 dB |
 | boost, best corner (ss_cold) | 11.84 dB | 10.65 dB |
 | code 0000000, worst | 0.54 dB (ss_cold) | -0.89 dB (ff_hot) |
-| eye at the slicer input, worst (ff_hot) | 552 mV | 520 mV |
-| eye at the slicer input, tt | 694 mV | 687 mV |
-| offset, 1-sigma of 30 at tt | 5.16 mV | 5.50 mV |
+| eye at the slicer input, worst (ff_hot) | 552 mV | 516 mV |
+| eye at the slicer input, tt | 692 mV | 688 mV |
+| offset, 1-sigma of 30 at tt | 5.18 mV | 5.49 mV |
 
 ## Offset
 
-The input-referred offset is taken from a slow ramp up and down at the equalizer input, with the slicer running at 1.25 GHz. The core's own share is the input that zeroes the post-amplifier output in a DC run of the same sample, and the slicer's share is the chain's offset less the core's. The two shares are not independent: part of the slicer's kickback through the post-amplifier's loads follows the core's own offset, so the shares do not add in quadrature.
+The input-referred offset is taken from a ramp up and down at the equalizer input (1.2 mV a clock cycle), with the slicer running at 1.25 GHz. The core's own share is the input that zeroes the post-amplifier output in a DC run of the same sample, and the slicer's share is the chain's offset less the core's. The two shares are not independent: part of the slicer's kickback through the post-amplifier's loads follows the core's own offset, so the shares do not add in quadrature.
 
 | run | chain | core alone | slicer share |
 |---|---|---|---|
-| tt, locked seed, extracted (`make check`) | 5.50 mV | 4.44 mV | 2.77 mV |
-| tt, locked seed, schematic | 5.16 mV | 5.66 mV | 3.12 mV |
-| tt, seed 2, extracted | 5.22 mV | | |
-| tt, seed 3, extracted | 4.38 mV | | |
-| ss_hot, locked seed, extracted | 5.47 mV | | |
-| ff_cold, locked seed, extracted | 5.47 mV | | |
+| tt, locked seed, extracted (`make check`) | 5.49 mV | 4.44 mV | 2.85 mV |
+| tt, locked seed, schematic | 5.18 mV | 5.66 mV | 3.11 mV |
+| tt, seed 2, extracted | 5.20 mV | 4.37 mV | 3.29 mV |
+| tt, seed 3, extracted | 4.34 mV | 4.05 mV | 2.64 mV |
+| ss_hot, locked seed, extracted | 5.47 mV | 4.47 mV | 2.71 mV |
+| ff_cold, locked seed, extracted | 5.46 mV | 4.40 mV | 2.86 mV |
 
-The last four rows were run once outside CI, each with 30 samples:
+The last four rows were run once outside CI on this revision, each with 30 samples:
 
 ```
-signoff sim signoff/seiche_boost.toml offset --corner tt --seed 2
-signoff sim signoff/seiche_boost.toml offset --corner tt --seed 3
-signoff sim signoff/seiche_boost.toml offset --corner ss_hot
-signoff sim signoff/seiche_boost.toml offset --corner ff_cold
+signoff sim signoff/seiche_boost.toml offset --corner tt --seed 2 --samples 30
+signoff sim signoff/seiche_boost.toml offset --corner tt --seed 3 --samples 30
+signoff sim signoff/seiche_boost.toml offset --corner ss_hot --samples 30
+signoff sim signoff/seiche_boost.toml offset --corner ff_cold --samples 30
 ```
 
 ## Crossings
@@ -264,5 +264,5 @@ Four planted faults run in every `make check` and were all caught.
 - The error slicer with its level DAC, the full-rate capture of d(k-1) and e(k) and the clk/8 divider are not built. The adaptation bench takes its decisions from the model's pulse responses instead, and the row adaptation_cells stays on the pending list.
 - The adaptation bench superposes the model's pulse responses, which leaves out the model's output limit, and its pulse decks take the termination and the channel at tt for every corner's table.
 - The fitted parameters move smoothly from code to code at four corners. At ss_cold, codes 0 to 5 put the pole pair near 2 GHz and the real pole near 150 MHz, and codes 6 and 7 the other way round, so a code change between 5 and 6 during a transient passes through in-between responses that no code has. No bench changes the code during a transient.
-- The locked-seed offset on the extraction is 5.50 mV, on the edge of the 5.5 mV that the drawn core aims for, with 2.5 mV of margin to the specification's 8 mV.
+- The locked-seed offset on the extraction is 5.49 mV, on the edge of the 5.5 mV that the drawn core aims for, with 2.5 mV of margin to the specification's 8 mV.
 - Boost at ff_hot is 7.19 dB on the extraction, above the 6 dB limit but below the 7.5 dB the drawn core aims for. The equalizer outputs carry 183 fF of extracted wiring, mostly the load devices' own drain and source strips.
