@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vddref vddref 0 {vdd}
 iref vddref iref 20u
 
-xdut iref eq pa mon vdd 0 bias
+xdut iref eq pa mon dac vdd 0 bias
 
 * CONSUMER DIODES
 veq eq eqd 0

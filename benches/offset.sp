@@ -10,7 +10,7 @@ Input-referred offset of the chain from the equalizer input
 vd vdd 0 {vdd}
 vcm vcm 0 {0.6*vdd}
 iref vdd iref 20u
-xbias iref beq bpa bmon vdd 0 bias
+xbias iref beq bpa bmon bdac vdd 0 bias
 vclk clksrc 0 pulse(0 {vdd} 0.4n 83p 83p 317p 0.8n)
 rclk clksrc clk 50
 
