@@ -1,123 +1,147 @@
 Equalizer and post-amplifier AC response over the boost codes
 
 .option num_threads=1
+.include cells/rx_term.spice
+.include cells/bias.spice
 .include cells/eq_core.spice
 .include cells/slicer.spice
+.include cells/eslicer.spice
+.include cells/level_dac.spice
 .include cells/wire_loads.spice
 
-* SUPPLY AND COMMON MODE
+* SUPPLY
 vd vdd 0 {vdd}
-vcm vcm 0 {0.6*vdd}
+vsrc src 0 {vdd/2}
 vhi hi 0 {vdd}
 
+* Each copy has its own termination and bias tree, and both slicers load the post-amplifier.
+* The gain is taken from the equalizer input, so the termination's coupling corner stays out of it.
+* The error slicer's level sits at 32.
+
 * CODE 0
-vsp0 srcp0 vcm dc 0 ac 0.5
-vsn0 srcn0 vcm dc 0 ac -0.5
-rsp0 srcp0 inp0 50
-rsn0 srcn0 inn0 50
-ieq0 vdd beq0 50u
-ipa0 vdd bpa0 50u
-imon0 vdd bmon0 50u
+vsp0 srcp0 src dc 0 ac 0.5
+vsn0 srcn0 src dc 0 ac -0.5
+rsp0 srcp0 padp0 50
+rsn0 srcn0 padn0 50
+iref0 vdd iref0 20u
+xbias0 iref0 beq0 bpa0 bmon0 bdac0 vdd 0 bias
+xterm0 padp0 padn0 inp0 inn0 vdd 0 rx_term
 xcore0 inp0 inn0 0 0 0 0 0 0 0 beq0 bpa0 bmon0 outp0 outn0 monp0 monn0 vdd 0 eq_core
 xslice0 outp0 outn0 0 dout0 doutb0 vdd 0 slicer
+xeslice0 outp0 outn0 refp0 refn0 0 eout0 eoutb0 vdd 0 eslicer
+xdac0 0 0 0 0 0 hi bdac0 refp0 refn0 vdd 0 level_dac
 xwires0 inp0 inn0 outp0 outn0 monp0 monn0 0 wire_loads
 cmonp0 monp0 0 0.5p
 cmonn0 monn0 0 0.5p
 
 * CODE 1
-vsp1 srcp1 vcm dc 0 ac 0.5
-vsn1 srcn1 vcm dc 0 ac -0.5
-rsp1 srcp1 inp1 50
-rsn1 srcn1 inn1 50
-ieq1 vdd beq1 50u
-ipa1 vdd bpa1 50u
-imon1 vdd bmon1 50u
+vsp1 srcp1 src dc 0 ac 0.5
+vsn1 srcn1 src dc 0 ac -0.5
+rsp1 srcp1 padp1 50
+rsn1 srcn1 padn1 50
+iref1 vdd iref1 20u
+xbias1 iref1 beq1 bpa1 bmon1 bdac1 vdd 0 bias
+xterm1 padp1 padn1 inp1 inn1 vdd 0 rx_term
 xcore1 inp1 inn1 hi 0 0 0 0 0 0 beq1 bpa1 bmon1 outp1 outn1 monp1 monn1 vdd 0 eq_core
 xslice1 outp1 outn1 0 dout1 doutb1 vdd 0 slicer
+xeslice1 outp1 outn1 refp1 refn1 0 eout1 eoutb1 vdd 0 eslicer
+xdac1 0 0 0 0 0 hi bdac1 refp1 refn1 vdd 0 level_dac
 xwires1 inp1 inn1 outp1 outn1 monp1 monn1 0 wire_loads
 cmonp1 monp1 0 0.5p
 cmonn1 monn1 0 0.5p
 
 * CODE 2
-vsp2 srcp2 vcm dc 0 ac 0.5
-vsn2 srcn2 vcm dc 0 ac -0.5
-rsp2 srcp2 inp2 50
-rsn2 srcn2 inn2 50
-ieq2 vdd beq2 50u
-ipa2 vdd bpa2 50u
-imon2 vdd bmon2 50u
+vsp2 srcp2 src dc 0 ac 0.5
+vsn2 srcn2 src dc 0 ac -0.5
+rsp2 srcp2 padp2 50
+rsn2 srcn2 padn2 50
+iref2 vdd iref2 20u
+xbias2 iref2 beq2 bpa2 bmon2 bdac2 vdd 0 bias
+xterm2 padp2 padn2 inp2 inn2 vdd 0 rx_term
 xcore2 inp2 inn2 hi hi 0 0 0 0 0 beq2 bpa2 bmon2 outp2 outn2 monp2 monn2 vdd 0 eq_core
 xslice2 outp2 outn2 0 dout2 doutb2 vdd 0 slicer
+xeslice2 outp2 outn2 refp2 refn2 0 eout2 eoutb2 vdd 0 eslicer
+xdac2 0 0 0 0 0 hi bdac2 refp2 refn2 vdd 0 level_dac
 xwires2 inp2 inn2 outp2 outn2 monp2 monn2 0 wire_loads
 cmonp2 monp2 0 0.5p
 cmonn2 monn2 0 0.5p
 
 * CODE 3
-vsp3 srcp3 vcm dc 0 ac 0.5
-vsn3 srcn3 vcm dc 0 ac -0.5
-rsp3 srcp3 inp3 50
-rsn3 srcn3 inn3 50
-ieq3 vdd beq3 50u
-ipa3 vdd bpa3 50u
-imon3 vdd bmon3 50u
+vsp3 srcp3 src dc 0 ac 0.5
+vsn3 srcn3 src dc 0 ac -0.5
+rsp3 srcp3 padp3 50
+rsn3 srcn3 padn3 50
+iref3 vdd iref3 20u
+xbias3 iref3 beq3 bpa3 bmon3 bdac3 vdd 0 bias
+xterm3 padp3 padn3 inp3 inn3 vdd 0 rx_term
 xcore3 inp3 inn3 hi hi hi 0 0 0 0 beq3 bpa3 bmon3 outp3 outn3 monp3 monn3 vdd 0 eq_core
 xslice3 outp3 outn3 0 dout3 doutb3 vdd 0 slicer
+xeslice3 outp3 outn3 refp3 refn3 0 eout3 eoutb3 vdd 0 eslicer
+xdac3 0 0 0 0 0 hi bdac3 refp3 refn3 vdd 0 level_dac
 xwires3 inp3 inn3 outp3 outn3 monp3 monn3 0 wire_loads
 cmonp3 monp3 0 0.5p
 cmonn3 monn3 0 0.5p
 
 * CODE 4
-vsp4 srcp4 vcm dc 0 ac 0.5
-vsn4 srcn4 vcm dc 0 ac -0.5
-rsp4 srcp4 inp4 50
-rsn4 srcn4 inn4 50
-ieq4 vdd beq4 50u
-ipa4 vdd bpa4 50u
-imon4 vdd bmon4 50u
+vsp4 srcp4 src dc 0 ac 0.5
+vsn4 srcn4 src dc 0 ac -0.5
+rsp4 srcp4 padp4 50
+rsn4 srcn4 padn4 50
+iref4 vdd iref4 20u
+xbias4 iref4 beq4 bpa4 bmon4 bdac4 vdd 0 bias
+xterm4 padp4 padn4 inp4 inn4 vdd 0 rx_term
 xcore4 inp4 inn4 hi hi hi hi 0 0 0 beq4 bpa4 bmon4 outp4 outn4 monp4 monn4 vdd 0 eq_core
 xslice4 outp4 outn4 0 dout4 doutb4 vdd 0 slicer
+xeslice4 outp4 outn4 refp4 refn4 0 eout4 eoutb4 vdd 0 eslicer
+xdac4 0 0 0 0 0 hi bdac4 refp4 refn4 vdd 0 level_dac
 xwires4 inp4 inn4 outp4 outn4 monp4 monn4 0 wire_loads
 cmonp4 monp4 0 0.5p
 cmonn4 monn4 0 0.5p
 
 * CODE 5
-vsp5 srcp5 vcm dc 0 ac 0.5
-vsn5 srcn5 vcm dc 0 ac -0.5
-rsp5 srcp5 inp5 50
-rsn5 srcn5 inn5 50
-ieq5 vdd beq5 50u
-ipa5 vdd bpa5 50u
-imon5 vdd bmon5 50u
+vsp5 srcp5 src dc 0 ac 0.5
+vsn5 srcn5 src dc 0 ac -0.5
+rsp5 srcp5 padp5 50
+rsn5 srcn5 padn5 50
+iref5 vdd iref5 20u
+xbias5 iref5 beq5 bpa5 bmon5 bdac5 vdd 0 bias
+xterm5 padp5 padn5 inp5 inn5 vdd 0 rx_term
 xcore5 inp5 inn5 hi hi hi hi hi 0 0 beq5 bpa5 bmon5 outp5 outn5 monp5 monn5 vdd 0 eq_core
 xslice5 outp5 outn5 0 dout5 doutb5 vdd 0 slicer
+xeslice5 outp5 outn5 refp5 refn5 0 eout5 eoutb5 vdd 0 eslicer
+xdac5 0 0 0 0 0 hi bdac5 refp5 refn5 vdd 0 level_dac
 xwires5 inp5 inn5 outp5 outn5 monp5 monn5 0 wire_loads
 cmonp5 monp5 0 0.5p
 cmonn5 monn5 0 0.5p
 
 * CODE 6
-vsp6 srcp6 vcm dc 0 ac 0.5
-vsn6 srcn6 vcm dc 0 ac -0.5
-rsp6 srcp6 inp6 50
-rsn6 srcn6 inn6 50
-ieq6 vdd beq6 50u
-ipa6 vdd bpa6 50u
-imon6 vdd bmon6 50u
+vsp6 srcp6 src dc 0 ac 0.5
+vsn6 srcn6 src dc 0 ac -0.5
+rsp6 srcp6 padp6 50
+rsn6 srcn6 padn6 50
+iref6 vdd iref6 20u
+xbias6 iref6 beq6 bpa6 bmon6 bdac6 vdd 0 bias
+xterm6 padp6 padn6 inp6 inn6 vdd 0 rx_term
 xcore6 inp6 inn6 hi hi hi hi hi hi 0 beq6 bpa6 bmon6 outp6 outn6 monp6 monn6 vdd 0 eq_core
 xslice6 outp6 outn6 0 dout6 doutb6 vdd 0 slicer
+xeslice6 outp6 outn6 refp6 refn6 0 eout6 eoutb6 vdd 0 eslicer
+xdac6 0 0 0 0 0 hi bdac6 refp6 refn6 vdd 0 level_dac
 xwires6 inp6 inn6 outp6 outn6 monp6 monn6 0 wire_loads
 cmonp6 monp6 0 0.5p
 cmonn6 monn6 0 0.5p
 
 * CODE 7
-vsp7 srcp7 vcm dc 0 ac 0.5
-vsn7 srcn7 vcm dc 0 ac -0.5
-rsp7 srcp7 inp7 50
-rsn7 srcn7 inn7 50
-ieq7 vdd beq7 50u
-ipa7 vdd bpa7 50u
-imon7 vdd bmon7 50u
+vsp7 srcp7 src dc 0 ac 0.5
+vsn7 srcn7 src dc 0 ac -0.5
+rsp7 srcp7 padp7 50
+rsn7 srcn7 padn7 50
+iref7 vdd iref7 20u
+xbias7 iref7 beq7 bpa7 bmon7 bdac7 vdd 0 bias
+xterm7 padp7 padn7 inp7 inn7 vdd 0 rx_term
 xcore7 inp7 inn7 hi hi hi hi hi hi hi beq7 bpa7 bmon7 outp7 outn7 monp7 monn7 vdd 0 eq_core
 xslice7 outp7 outn7 0 dout7 doutb7 vdd 0 slicer
+xeslice7 outp7 outn7 refp7 refn7 0 eout7 eoutb7 vdd 0 eslicer
+xdac7 0 0 0 0 0 hi bdac7 refp7 refn7 vdd 0 level_dac
 xwires7 inp7 inn7 outp7 outn7 monp7 monn7 0 wire_loads
 cmonp7 monp7 0 0.5p
 cmonn7 monn7 0 0.5p
@@ -129,14 +153,14 @@ let pa_out_cm_v = (v(outp0) + v(outn0)) / 2
 let mon_cm_v = (v(monp0) + v(monn0)) / 2
 print pa_out_cm_v mon_cm_v
 ac dec 40 1e5 1e10
-let g0 = abs(v(outp0) - v(outn0))
-let g1 = abs(v(outp1) - v(outn1))
-let g2 = abs(v(outp2) - v(outn2))
-let g3 = abs(v(outp3) - v(outn3))
-let g4 = abs(v(outp4) - v(outn4))
-let g5 = abs(v(outp5) - v(outn5))
-let g6 = abs(v(outp6) - v(outn6))
-let g7 = abs(v(outp7) - v(outn7))
+let g0 = abs((v(outp0) - v(outn0)) / (v(inp0) - v(inn0)))
+let g1 = abs((v(outp1) - v(outn1)) / (v(inp1) - v(inn1)))
+let g2 = abs((v(outp2) - v(outn2)) / (v(inp2) - v(inn2)))
+let g3 = abs((v(outp3) - v(outn3)) / (v(inp3) - v(inn3)))
+let g4 = abs((v(outp4) - v(outn4)) / (v(inp4) - v(inn4)))
+let g5 = abs((v(outp5) - v(outn5)) / (v(inp5) - v(inn5)))
+let g6 = abs((v(outp6) - v(outn6)) / (v(inp6) - v(inn6)))
+let g7 = abs((v(outp7) - v(outn7)) / (v(inp7) - v(inn7)))
 write ac_codes.raw g0 g1 g2 g3 g4 g5 g6 g7
 meas ac dc0 find g0 at=1e6
 meas ac ny0 find g0 at=625e6

@@ -1,19 +1,28 @@
-Bias mirror tree, branch currents into the consumers' diodes
+Bias mirror tree, branch currents into the blocks' own reference devices
+
+.option num_threads=1
+.include cells/eq_unit.spice
+.include cells/eq.spice
+.include cells/pa.spice
+.include cells/level_dac.spice
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-vddref vddref 0 {vdd}
-iref vddref iref 20u
+vddbias vddbias 0 {vdd}
+vcm vcm 0 {0.6*vdd}
+iref vddbias iref 20u
 
-xdut iref eq pa mon dac vdd 0 bias
+xdut iref eq pa mon dac vddbias 0 bias
 
-* CONSUMER DIODES
+* CONSUMERS
+* Each branch ends in the reference device of the block it feeds, inside that block's schematic.
 veq eq eqd 0
 vpa pa pad 0
 vmon mon mond 0
-xmeq eqd eqd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpa pad pad 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmmon mond mond 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vdac dac dacd 0
+xeq vcm vcm eqp eqn 0 0 0 0 0 0 0 eqd vdd 0 eq
+xpa eqp eqn outp outn monp monn pad mond vdd 0 pa
+xdac 0 0 0 0 0 vdd dacd refp refn vdd 0 level_dac
 
 .control
 set num_threads=1
@@ -22,8 +31,9 @@ op
 let ibias_eq_ua = i(veq) * 1e6
 let ibias_pa_ua = i(vpa) * 1e6
 let ibias_mon_ua = i(vmon) * 1e6
-let bias_power_uw = -i(vdd) * v(vdd) * 1e6
-print ibias_eq_ua ibias_pa_ua ibias_mon_ua bias_power_uw
+let ibias_dac_ua = i(vdac) * 1e6
+let bias_power_uw = -i(vddbias) * v(vddbias) * 1e6
+print ibias_eq_ua ibias_pa_ua ibias_mon_ua ibias_dac_ua bias_power_uw
 .endc
 
 .end

@@ -3,6 +3,8 @@ Input-referred offset of the chain from the equalizer input
 .option num_threads=1
 .include cells/eq_core.spice
 .include cells/slicer.spice
+.include cells/eslicer.spice
+.include cells/level_dac.spice
 .include cells/bias.spice
 .include cells/wire_loads.spice
 
@@ -28,11 +30,15 @@ rsn shiftn inn 50
 * CHAIN, CODE 0000000
 xcore inp inn 0 0 0 0 0 0 0 beq bpa bmon pap pan monp monn vdd 0 eq_core
 xslicer pap pan clk dout doutb vdd 0 slicer
+xeslicer pap pan refp refn clk eout eoutb vdd 0 eslicer
+xdac 0 0 0 0 0 vdd bdac refp refn vdd 0 level_dac
 xwires inp inn pap pan monp monn 0 wire_loads
 cmonp monp 0 0.5p
 cmonn monn 0 0.5p
 cdout dout 0 10f
 cdoutb doutb 0 10f
+ceout eout 0 10f
+ceoutb eoutb 0 10f
 
 .control
 set num_threads=1

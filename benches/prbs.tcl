@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {rawfile ngspice eye prbs delay} {
+foreach library {rawfile ngspice eye prbs delay chain} {
     source [file join $root tools $library.tcl]
 }
 
@@ -50,38 +50,11 @@ proc simulate {name deck} {
 
 proc includes {} {
     global env root
-    set lines [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-    foreach file {cells/wire_loads.spice cells/seiche_boost.spice benches/channel.spice} {
-        lappend lines ".include [file join $root $file]"
-    }
-    join $lines \n
+    chain::includes $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
 }
 
-# One receiver with its channel, pad loads and bias, suffix s on every bench node
 proc chain {s code sourceP sourceN clock} {
-    global vdd
-    set codes {}
-    for {set k 1} {$k <= 7} {incr k} {
-        lappend codes "vcode${k}$s code${k}$s 0 [expr {$k <= $code ? $vdd : 0}]"
-    }
-    return [string map [list @ $s] "
-vsp@ srcp@ 0 $sourceP
-vsn@ srcn@ 0 $sourceN
-rsp@ srcp@ chp@ 50
-rsn@ srcn@ chn@ 50
-xch@ chp@ chn@ padp@ padn@ channel
-cpadp@ padp@ 0 0.4p
-cpadn@ padn@ 0 0.4p
-iref@ vdd iref@ 20u
-vclk@ clksrc@ 0 $clock
-rclk@ clksrc@ clk@ 50
-[join $codes \n]
-xdut@ padp@ padn@ code1@ code2@ code3@ code4@ code5@ code6@ code7@ clk@ iref@ dout@ doutb@ monp@ monn@ vdd 0 seiche_boost
-cmonp@ monp@ 0 0.5p
-cmonn@ monn@ 0 0.5p
-cdout@ dout@ 0 10f
-cdoutb@ doutb@ 0 10f
-"]
+    chain::receiver $s $code $sourceP $sourceN $clock $::vdd
 }
 
 # CODE RANKING

@@ -1,10 +1,15 @@
 .subckt seiche_boost inp inn code1 code2 code3 code4 code5 code6 code7 clk iref dout doutb
-+ monp monn vdd vss
++ monp monn level1 level2 level3 level4 level5 level6 dk dkm1 ek clk8 vdd vss
 xterm inp inn eqinp eqinn vdd vss rx_term
 xbias iref ibias_eq ibias_pa ibias_mon ibias_dac vdd vss bias
 xcore eqinp eqinn code1 code2 code3 code4 code5 code6 code7 ibias_eq ibias_pa ibias_mon
 + pap pan monp monn vdd vss eq_core
 xslicer pap pan clk dout doutb vdd vss slicer
+
+* ADAPTATION FRONT END
+xeslicer pap pan refp refn clk eout eoutb vdd vss eslicer
+xdac level1 level2 level3 level4 level5 level6 ibias_dac refp refn vdd vss level_dac
+xcapture dout eout clk dk dkm1 ek clk8 vdd vss capture
 
 * WIRE LOADS
 xwires eqinp eqinn pap pan monp monn vss wire_loads

@@ -3,8 +3,8 @@
 .subckt wire_loads eqinp eqinn pap pan monp monn vss
 cwi1 eqinp vss 20f   $ termination to core, about 150 um of met3
 cwi2 eqinn vss 20f
-cwp1 pap vss 15f     $ core to slicer, about 100 um of met2
-cwp2 pan vss 15f
+cwp1 pap vss 20f     $ core to both slicers, about 130 um of met2
+cwp2 pan vss 20f
 cwm1 monp vss 30f    $ core to monitor pad, about 250 um of met3
 cwm2 monn vss 30f
 .ends
