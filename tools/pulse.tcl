@@ -16,12 +16,24 @@ proc pulse::Check {times values} {
 proc pulse::peak {times values} {
     Check $times $values
     set best 0
+    set lowest 0
     set index 0
     foreach value $values {
         if {$value > [lindex $values $best]} {
             set best $index
         }
+        if {$value < [lindex $values $lowest]} {
+            set lowest $index
+        }
         incr index
+    }
+
+    # An inverted pulse would give its undershoot as the cursor and its main lobe as a precursor.
+    set high [lindex $values $best]
+    set low [lindex $values $lowest]
+    if {-$low > $high} {
+        error [format "pulse: the largest negative excursion (%.4g) exceeds the largest positive one (%.4g), so the pulse is inverted" \
+            $low $high]
     }
     if {$best == 0 || $best == [llength $values] - 1} {
         error "pulse: the largest value lies at the edge of the record, so the pulse has no peak in it"
