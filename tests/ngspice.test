@@ -35,10 +35,19 @@ test run-log {a run returns its log, written beside the deck} -body {
     file tail [ngspice::run $work logged [rcDeck logged]]
 } -result logged.log
 
+# The sum is printed to 0.1 s, so this run steps 150,000 points to take several tenths of a second.
 test run-cpu {each run adds its CPU time} -body {
     set before [ngspice::cpu]
-    ngspice::run $work again [rcDeck again]
-    expr {[ngspice::cpu] >= $before}
+    ngspice::run $work again "* rc step, fine steps
+v1 in 0 pulse(0 1 1n 10p 10p 10n 20n)
+r1 in out 1k
+c1 out 0 1p
+.control
+set num_threads=1
+tran 1p 150n 0 1p
+.endc
+.end"
+    expr {[ngspice::cpu] > $before}
 } -result 1
 
 # FAILURES
