@@ -58,6 +58,19 @@ proc decibels {value} {
     expr {20.0 * log10($value)}
 }
 
+# A complex response at frequency f, its real and imaginary parts each interpolated
+proc complexAt {frequency values f} {
+    list [eye::interp $frequency [lmap value $values {lindex $value 0}] $f] \
+        [eye::interp $frequency [lmap value $values {lindex $value 1}] $f]
+}
+
+# Phase of a over b in degrees. The ratio's angle lies in (-180, 180], so no wrap is needed,
+# and an output of the opposite sign shows as an error near 180 degrees.
+proc phaseDifference {a b} {
+    lassign [complexDivide $a $b] re im
+    expr {atan2($im, $re) * 180.0 / acos(-1)}
+}
+
 # TRANSISTOR AC AND DC TRANSFER
 # The probe source vip sits between the wire load and the core pin, so its current is the
 # core's own input current.
@@ -114,6 +127,7 @@ if {[catch {simulate transfer $deck} message]} {
 }
 
 # FIT
+set phaseFrequencies {625e6 1.25e9}
 if {[catch {
     set op [fit::load [file join $dir transistors_op.raw] {v(outp0) v(outn0)}]
     set outputCommon [expr {([lindex [dict get $op v(outp0)] 0] + [lindex [dict get $op v(outn0)] 0]) / 2.0}]
@@ -140,6 +154,9 @@ if {[catch {
         set gain [magnitudes $output]
         dict set transistorBoost $k [decibels [expr {[eye::interp $frequency $gain 625e6]
             / [eye::interp $frequency $gain 1e6]}]]
+        foreach f $phaseFrequencies {
+            dict set transistorAt $k $f [complexAt $frequency $output $f]
+        }
 
         # input capacitance of each pin at 100 MHz, from the admittance of pin p
         set admittance [lmap c $current i $input {
@@ -203,13 +220,31 @@ if {[catch {
     set ac [fit::load [file join $dir model_ac.raw] $names]
     set frequency [fit::real [dict get $ac frequency]]
     set errors {}
+    set phaseErrors [dict create]
     for {set k 0} {$k <= 7} {incr k} {
-        set gain [magnitudes [dict get $ac vo$k]]
+        set output [dict get $ac vo$k]
+        set gain [magnitudes $output]
         dict set modelBoost $k [decibels [expr {[eye::interp $frequency $gain 625e6]
             / [eye::interp $frequency $gain 1e6]}]]
         lappend errors [expr {[dict get $modelBoost $k] - [dict get $transistorBoost $k]}]
+        foreach f $phaseFrequencies {
+            dict lappend phaseErrors $f [phaseDifference [complexAt $frequency $output $f] \
+                [dict get $transistorAt $k $f]]
+        }
     }
     lassign [fit::worst $errors] worstCode boostError
+
+    # PHASE ERROR
+    # Same sources, loads and codes as the boost error, at the Nyquist frequency and at the bit rate
+    set phaseWorst {}
+    foreach f $phaseFrequencies {
+        lassign [fit::worst [dict get $phaseErrors $f]] code value
+        dict set phaseWorst $f [list $code $value]
+    }
+    set phaseFrequency [lindex $phaseFrequencies [lindex [fit::worst [lmap f $phaseFrequencies {
+        lindex [dict get $phaseWorst $f] 1
+    }]] 0]]
+    lassign [dict get $phaseWorst $phaseFrequency] phaseCode phaseError
 } message]} {
     fail "model AC: $message"
 }
@@ -266,6 +301,15 @@ if {[catch {
 puts "boost_error_db = [format %.4f $boostError]"
 puts "boost_error_code = $worstCode"
 puts "model_boost_db = [format %.4f [dict get $modelBoost 7]]"
+puts "model_phase_error_deg = [format %.3f $phaseError]"
+puts "model_phase_error_code = $phaseCode"
+puts "model_phase_error_mhz = [format %.0f [expr {$phaseFrequency / 1e6}]]"
+foreach f $phaseFrequencies {
+    lassign [dict get $phaseWorst $f] code value
+    set mhz [format %.0f [expr {$f / 1e6}]]
+    puts "phase_error_${mhz}mhz_deg = [format %.3f $value]"
+    puts "phase_error_${mhz}mhz_code = $code"
+}
 puts "model_eye_mv = [format %.2f [expr {1000 * [dict get $eyes $bestCode]}]]"
 puts "model_best_code = $bestCode"
 for {set k 0} {$k <= 7} {incr k} {
@@ -274,6 +318,9 @@ for {set k 0} {$k <= 7} {incr k} {
     puts "model_boost${k}_db = [format %.4f [dict get $modelBoost $k]]"
     puts "fit_rms${k}_db = [format %.4f [dict get $params rms_db]]"
     puts "model_eye${k}_mv = [format %.2f [expr {1000 * [dict get $eyes $k]}]]"
+    foreach f $phaseFrequencies {
+        puts "phase_error${k}_[format %.0f [expr {$f / 1e6}]]mhz_deg = [format %.3f [lindex [dict get $phaseErrors $f] $k]]"
+    }
 }
 puts "vlim_v = [format %.4f $vlim]"
 puts "cin_ff = [format %.2f [expr {1e15 * $cin}]]"
