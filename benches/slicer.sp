@@ -1,20 +1,36 @@
 StrongARM slicer, 10 mV alternating input at 1.25 GHz
 
 * SUPPLY AND CLOCK
+* Edges of 83.3 ps are 50 ps from 20 to 80 %. The delay puts the first 50 % crossing at 225 ps.
 vvdd vdd 0 {vdd}
-vclk clks 0 pulse(0 {vdd} 200p 50p 50p 350p 800p)
+vclk clks 0 pulse(0 {vdd} 183.333p 83.333p 83.333p 316.667p 800p)
 rclk clks clk 50
+
+* POST-AMPLIFIER OPERATING POINT
+* The core idles at code 0000000 on its own supply, so the slicer's power is read alone.
+* Only its output common mode is used, which sets the slicer's input common mode through ecm.
+.include cells/eq_core.spice
+vcoredd coredd 0 {vdd}
+vcorecm corecm 0 {0.6*vdd}
+rcorep corecm coreinp 50
+rcoren corecm coreinn 50
+ieq coredd beq 50u
+ipa coredd bpa 50u
+imon coredd bmon 50u
+xcore coreinp coreinn 0 0 0 0 0 0 0 beq bpa bmon pap pan monp monn coredd 0 eq_core
+cmonp monp 0 0.5p
+cmonn monn 0 0.5p
+ecm cm 0 poly(2) pap 0 pan 0 0 0.5 0.5
 
 * INPUTS
 * Data changes 425 ps after each sampling edge. The first three samples carry 100 mV to set the
 * latch state, and every later sample alternates between +10 mV and -10 mV.
-vcm cm 0 {vdd-0.4}
 vstepp stepp cm pulse(5m -5m 625p 50p 50p 750p 1600p)
 vstepn stepn cm pulse(-5m 5m 625p 50p 50p 750p 1600p)
 vstartp inps stepp pwl(0 45m 625p 45m 675p -45m 1425p -45m 1475p 45m 2225p 45m 2275p 0)
 vstartn inns stepn pwl(0 -45m 625p -45m 675p 45m 1425p 45m 1475p -45m 2225p -45m 2275p 0)
-rinp inps inp 700
-rinn inns inn 700
+rinp inps inp 580
+rinn inns inn 580
 
 * SLICER AND LOADS
 xslicer inp inn clk dout doutb vdd 0 slicer
@@ -26,7 +42,7 @@ cdoutb doutb 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(dout) v(vdd) v(xslicer.latp) v(xslicer.latn) i(vvdd)
+save v(clk) v(dout) v(vdd) v(cm) v(xslicer.latp) v(xslicer.latn) i(vvdd)
 tran 1p 10.7n 0 2p
 
 let vsupply = v(vdd)[0]
@@ -107,6 +123,8 @@ else
   echo "slicer_delay_ps = $&delay_ps"
   echo "dout_delay_ps = $&dout_ps"
   echo "slicer_power_uw = $&power_uw"
+  let cm_v = v(cm)[0]
+  echo "slicer_cm_v = $&cm_v"
 end
 .endc
 
