@@ -1,6 +1,9 @@
 Bench channel loss at 625 MHz, source to terminated pad
 
 .include $ROOT/benches/channel.spice
+.include cells/eq_core.spice
+.include cells/slicer.spice
+.include cells/wire_loads.spice
 
 * SOURCE AND CHANNEL
 vsp sp 0 dc {vdd/2} ac 0.5
@@ -14,9 +17,15 @@ cpadp padp 0 0.4p
 cpadn padn 0 0.4p
 vdd vdd 0 {vdd}
 xterm padp padn outp outn vdd 0 rx_term
-vtail tail 0 0.45
-xmlp vdd outp tail 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xmln vdd outn tail 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+
+* EQUALIZER CORE AT CODE 0000000, ITS BIAS AND LOADS
+iref vdd iref 20u
+xbias iref beq bpa bmon bdac vdd 0 bias
+xcore outp outn 0 0 0 0 0 0 0 beq bpa bmon pap pan monp monn vdd 0 eq_core
+xwires outp outn pap pan monp monn 0 wire_loads
+xslice pap pan 0 dout doutb vdd 0 slicer
+cmonp monp 0 0.5p
+cmonn monn 0 0.5p
 
 .control
 set num_threads=1

@@ -1,5 +1,9 @@
 AC-coupled termination, corner, common mode and input resistance
 
+.include cells/eq_core.spice
+.include cells/slicer.spice
+.include cells/wire_loads.spice
+
 * SOURCE AND PAD
 vsp sp 0 dc {vdd/2} ac 0.5
 vsn sn 0 dc {vdd/2} ac -0.5
@@ -14,10 +18,14 @@ vproben padn inn 0
 vdd vdd 0 {vdd}
 xdut inp inn outp outn vdd 0 rx_term
 
-* EQUALIZER INPUT PAIR
-vtail tail 0 0.45
-xmlp vdd outp tail 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xmln vdd outn tail 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+* EQUALIZER CORE AT CODE 0000000, ITS BIAS AND LOADS
+iref vdd iref 20u
+xbias iref beq bpa bmon bdac vdd 0 bias
+xcore outp outn 0 0 0 0 0 0 0 beq bpa bmon pap pan monp monn vdd 0 eq_core
+xwires outp outn pap pan monp monn 0 wire_loads
+xslice pap pan 0 dout doutb vdd 0 slicer
+cmonp monp 0 0.5p
+cmonn monn 0 0.5p
 
 .control
 set num_threads=1
