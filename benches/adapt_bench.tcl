@@ -125,6 +125,7 @@ set resetLines [icarus reset {rtl/adapt.sv benches/adapt_reset_tb.sv}]
 # CLOSED LOOP
 set failures ""
 set failed {}
+set thermometerFailures 0
 set cases {}
 set eyes {}
 foreach line $loopLines {
@@ -133,6 +134,9 @@ foreach line $loopLines {
         lappend cases [list $corner $db $startCode $startLevel $low-$high $best $eye $level $oneLevel $codeSettle $levelSettle]
     } elseif {[regexp {^CODE (\w+) (\d+) (\d) eye (\S+) one_level (\S+)$} $line -> corner db code eye oneLevel]} {
         dict set eyes [list $corner $db] $code $eye
+    } elseif {[regexp {^FAIL code not thermometer on (\d+) clocks} $line -> clocks]} {
+        lappend failed $line
+        incr thermometerFailures $clocks
     } elseif {[regexp {^FAIL } $line]} {
         lappend failed $line
     } elseif {[regexp {^DONE failures (\d+) run (\d+) window (\d+)$} $line -> failures run window]} {
@@ -143,8 +147,10 @@ foreach line $loopLines {
 if {$failures eq ""} {
     fail "the loop testbench ended without its count of failures"
 }
-if {[llength $cases] != 4 * [llength $sets] || [llength $failed] != $failures} {
-    fail "the loop testbench reported [llength $cases] cases and [llength $failed] failures, expected\
+# The thermometer check prints one line for all the clocks that it counted.
+set counted [expr {[llength $failed] + $thermometerFailures - ($thermometerFailures > 0)}]
+if {[llength $cases] != 4 * [llength $sets] || $counted != $failures} {
+    fail "the loop testbench reported [llength $cases] cases and $counted failures, expected\
         [expr {4 * [llength $sets]}] cases and $failures failures"
 }
 
@@ -165,6 +171,7 @@ if {$unknown eq ""} {
 # REPORT
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"
+puts "non_thermometer_clocks = $thermometerFailures"
 foreach line $failed {
     puts $line
 }

@@ -81,6 +81,23 @@ module adapt_tb;
         end
     endtask
 
+    // THERMOMETER CHECK
+    // code1 is bit 0, so a thermometer code plus one is a power of two. Unknown bits count too.
+    // Outputs move on the rising edge and are checked on every falling edge out of reset.
+    int  thermometer_errors = 0;
+    logic [6:0] first_bad;
+    real first_bad_time;
+
+    always @(negedge clk) begin
+        if (!reset && (code & 7'(code + 7'd1)) !== 7'd0) begin
+            if (thermometer_errors == 0) begin
+                first_bad = code;
+                first_bad_time = $realtime;
+            end
+            thermometer_errors++;
+        end
+    end
+
     // ONE CASE
     int failures = 0;
 
@@ -155,6 +172,11 @@ module adapt_tb;
             run_case(set, 0, 63);
             run_case(set, 7, 0);
             run_case(set, 7, 63);
+        end
+        if (thermometer_errors > 0) begin
+            failures += thermometer_errors;
+            $display("FAIL code not thermometer on %0d clocks, first %07b at %.1f ns",
+                thermometer_errors, first_bad, first_bad_time);
         end
         $display("DONE failures %0d run %0d window %0d", failures, RUN, WINDOW);
         $finish(0);
