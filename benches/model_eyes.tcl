@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {rawfile ngspice eye prbs modelchain} {
+foreach library {rawfile ngspice eye prbs fit modelchain} {
     source [file join $root tools $library.tcl]
 }
 
@@ -69,7 +69,7 @@ foreach {loss scale} {6 0.54 10 1.0 14 1.54} {
 
     # EYE OF EVERY CODE
     set time [rawfile::vector $raw time]
-    set best ""
+    set heights {}
     for {set k 0} {$k <= 7} {incr k} {
         if {[catch {eye::measure $time [rawfile::vector $raw eye$k] $bits $ui $t0 \
                 -from $countFrom -to $countTo -maxlag 4} eye]} {
@@ -77,10 +77,9 @@ foreach {loss scale} {6 0.54 10 1.0 14 1.54} {
         }
         set height [dict get $eye height]
         puts "eye_${loss}db_code${k}_mv = [format %.2f [expr {1000 * $height}]]"
-        if {$best eq "" || $height > [lindex $best 1]} {
-            set best [list $k $height]
-        }
+        lappend heights $height
     }
+    set best [fit::best $heights]
     puts "best_${loss}db_code = [lindex $best 0]"
     puts "best_${loss}db_eye_mv = [format %.2f [expr {1000 * [lindex $best 1]}]]"
 }
