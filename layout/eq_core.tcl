@@ -101,7 +101,9 @@ proc core::floorplan {} {
 # EQUALIZER OUTPUTS
 # eqp and eqn run on metal3 tracks in the channel, with metal4 for every vertical, so that the two
 # nets can cross freely. Their tracks differ in height by the post-amplifier's pin spacing, so the
-# two routes come out of equal length.
+# two drops to the post-amplifier are of the same length (18.3 um). Along the track centers the
+# paths from the pair's drains are 78.8 um (eqp) and 79.4 um (eqn), and those from the array's
+# pins 82.1 and 86.5 um, because eqn's track lies 6.4 um lower.
 proc core::equalizer_outputs {} {
     variable track
 

@@ -17,7 +17,8 @@ namespace eval units {
     # FLOORPLAN
     # Top row, slots 1 to 8. The bottom row is the top row turned by 180 degrees
     # about the array center with the sides swapped, so unit k of side P and unit k
-    # of side N are point-symmetric, and each side has its centroid at the center.
+    # of side N are point-symmetric. The centroids of the two sides are mirror
+    # images about the center, and meet there at codes 3 and 7 only.
     variable top_row {P6 N4 N3 PF P1 N2 N5 P7}
     variable strap_w 4.0            ;# vdd metal3 strap of each row
     variable center_gap 4.0         ;# room for the outp and outn exits
@@ -689,8 +690,9 @@ proc units::draw {} {
 
     # OUT BUSES AND EXITS
     # The buses sit near opposite edges of the channel and the exits are spaced well
-    # apart, to keep the coupling between outp and outn low. The exits are mirror
-    # images of equal length, so outn's runs on up to outp's bus.
+    # apart, to keep the coupling between outp and outn low. The two exits are drawn
+    # to the same length and height, so outn's runs on 6.4 um past its own bus up to
+    # outp's. From bus to pin, outp's path is 35.15 um and outn's 28.75 um.
     set bus_top [bus_y P]
     foreach side {P N} {
         set y [bus_y $side]

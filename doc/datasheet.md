@@ -193,10 +193,10 @@ The loop, its bench and the flow are described in the note "Adaptation logic".
 
 The image is drawn from build/layout/eq_core.gds by `make layout-png` (doc/layout_png.py). The load-unit array sits at the top left, with the input pair, its degeneration resistor and the two tails below it. The post-amplifier is at the right, with its followers and sinks at the edge nearest monp and monn.
 
-- The sixteen units stand in two rows with a dummy unit at each row end. Unit k of side P and unit k of side N are point-symmetric about the array center, so every thermometer step adds a pair with a common centroid. The fixed units and code 1 sit nearest the center.
+- The sixteen units stand in two rows with a dummy unit at each row end. Unit k of side P and unit k of side N are point-symmetric about the array center, so the pair that each thermometer step adds is centered on it. The two sides' own centroids are mirror images about the center and meet there only at codes 0000111 and 1111111. Taking each unit at its center, they lie 37.3 um apart at code 0000000 (the fixed units alone), 35.7 um apart at 0000001 and 9.0 to 14.4 um apart at the other codes. The fixed units and code 1 sit nearest the center.
 - The input pair is interdigitated in devices of two fingers with a dummy at each end, inside a ptap guard ring. The degeneration resistor lies on the pair's axis, and the tails are interleaved with their reference.
 - The post-amplifier pair is interdigitated with end dummies, and its loads sit between two dummy resistors.
-- eqp and eqn run as equal-length routes on metal3 tracks with metal4 verticals. vdd reaches the array and the post-amplifier on metal3 and metal4 straps, and vss on a 4 um metal4 rail.
+- eqp and eqn run on metal3 tracks with metal4 verticals. Along the track centers, their paths from the input pair's drains to the post-amplifier are 78.8 and 79.4 um long, and those from the load array 82.1 and 86.5 um, because eqn's track lies 6.4 um lower. vdd reaches the array and the post-amplifier on metal3 and metal4 straps, and vss on a 4 um metal4 rail.
 
 | figure | value |
 |---|---|
