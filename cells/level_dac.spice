@@ -5,7 +5,7 @@
 xmdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 nf=25 ad=3.77 as=3.77 pd=33.54 ps=33.54 $ 25 units share the 50 uA, so a unit carries 2 uA
 
 * CURRENT CELLS
-xmcell1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit; L = 4 um keeps the carry within a tenth of an LSB
+xmcell1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit; L = 4 um for matching between the bits
 xmcell2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two units
 xmcell3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ four units
 xmcell4 tail4 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ eight units
