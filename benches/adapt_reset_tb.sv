@@ -14,7 +14,7 @@ module adapt_reset_tb;
 
     adapt dut (
         .clk(clk), .reset(reset), .adapt(adapt_mode),
-        .data(data), .data_prev(data_prev), .error(error),
+        .dk(data), .dkm1(data_prev), .ek(error),
         .code_in(code_in), .level_in(level_in),
         .code(code), .level(level)
     );

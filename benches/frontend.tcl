@@ -356,7 +356,7 @@ proc analyse {name run} {
     dict set result triples $triples
     dict set result mismatches $mismatches
 
-    set supply [vector $raw supply]
+    set supply [vector $raw i(supply)]
     lassign [dict get $windows counted] from to
     dict set result power [expr {$vdd * [eye::mean $time $supply [expr {$zero + $from * $ui}] [expr {$zero + $to * $ui}]]}]
     return $result

@@ -6,10 +6,10 @@ module adapt #(
     input  logic       clk,          // clk/8 of the sampling clock
     input  logic       reset,        // synchronous, active high
     input  logic       adapt,        // 1: loop, 0: code_in and level_in pass through
-    input  logic       data,         // d(k)
-    input  logic       data_prev,    // d(k-1)
-    input  logic       error,        // e(k), slicer input above the data level
-    input  logic [6:0] code_in,      // code1 is bit 0
+    input  logic       dk,           // d(k), from the capture cell
+    input  logic       dkm1,         // d(k-1)
+    input  logic       ek,           // e(k), slicer input above the data level
+    input  logic [6:0] code_in,      // thermometer only, code1 is bit 0, passed unchanged
     input  logic [5:0] level_in,
     output logic [6:0] code,
     output logic [5:0] level
@@ -28,16 +28,17 @@ module adapt #(
     logic                          code_up, code_down, level_up, level_down;
 
     // DECISIONS
-    // The decisions are registered once at the block edge, so the loop sees them a clock late.
+    // The capture cell launches dk, dkm1 and ek on the falling edge of clk8, so they are
+    // registered here on the rising edge, half a clock later, and the loop sees them a clock late.
     always_ff @(posedge clk) begin
         if (reset) begin
             update <= 1'b0;
             agree  <= 1'b0;
             above  <= 1'b0;
         end else begin
-            update <= data;
-            agree  <= error == data_prev;
-            above  <= error;
+            update <= dk;
+            agree  <= ek == dkm1;
+            above  <= ek;
         end
     end
 

@@ -34,6 +34,9 @@ Unless a line says otherwise, the figures come from `make check` of this revisio
 | iref | in | 20 uA reference current into the pin |
 | dout, doutb | out | slicer decision, held for one UI |
 | monp, monn | out | analog monitor of the post-amplifier output |
+| level1 .. level6 | in | error slicer's data level, binary, level1 the LSB, about 10 mV a step at the slicer input, 1.8 V CMOS |
+| dk, dkm1, ek | out | d(k), d(k-1) and e(k) for the adaptation logic, launched on the falling edge of clk8 and held for eight UI |
+| clk8 | out | clk/8, the adaptation logic's clock; the logic samples dk, dkm1 and ek on its rising edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The adaptation block's ports are listed in the note "Adaptation logic".
