@@ -80,3 +80,11 @@ The DC transfer sweep for the output limit first ran in the same circuit as the 
 ## Adaptation votes counted the wrong way
 
 The first adaptation RTL added each vote as a signed 1'sd1, which in a one-bit signed field is -1, so both counts ran down whatever the vote and the loop never settled. The closed-loop bench showed it on its first run. The counts now add and subtract a plain 1. The first flow run, which timed that version, was repeated on the corrected RTL.
+
+## Error slicer fooled by its own kickback
+
+The first error slicer sat on a level DAC with bare 2.35 kohm outputs. In the chain at tt, through the 6 dB channel at code 1111111 and level 63 (590 mV), e(k) came out high on ones of 400 mV. During each decision the threshold pair kicked refp about 330 mV and refn about 225 mV down, against 40 to 60 mV on the post-amplifier's 580 ohm outputs, so the level the latch saw was lower and collapsed toward the signal. Kickback capacitors on refp and refn fixed it (with 60 fF the same bit decided low), and the level bench now takes its trips with the post-amplifier's output capacitance on its sources, because with bare 580 ohm sources the trip moved the other way by more than 150 mV.
+
+## Level DAC settling at the carry
+
+The DAC first drove its refn switch from the level pin and its refp switch through one inverter. The skew left the outputs about 50 mV apart for 100 ps at the 31 to 32 carry, and the half-LSB settling took 0.57 ns at tt and 0.59 ns at ss_hot against 0.5 ns. Driving both switches through matched paths halved the glitch but did not close ss_hot. The level bits are now re-registered on the falling edge of clk8 in the capture cell, which leaves about 4.7 ns before the next e(k) that uses them, and the kickback capacitors were enlarged, which the slower settling allows.
