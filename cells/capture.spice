@@ -47,8 +47,8 @@ xfe eout fe fes fesb ck ckb vdd vss capture_flop
 xfp fd fp fps fpsb ck ckb vdd vss capture_flop
 
 * DIVIDER
-* A four-stage Johnson counter, so each loop has at most one gate between flops. The binary
-* counter's carry into its top bit missed the 800 ps at ss_hot. The gate on the input of j1 makes
+* A four-stage Johnson counter, so each loop has at most one gate between flops. A binary
+* counter's carry into its top bit took more than the 800 ps at ss_hot. The gate on the input of j1 makes
 * the counter self-correcting: j1 <= j0 and (j1 or not j3) leaves the eight counting states as they
 * are and brings each of the other eight into them within five clocks.
 xj0 j3n j0q j0 j0n ckb ck vdd vss capture_flop
@@ -67,7 +67,7 @@ xmr6 j1d j0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 
 * CLK8 BUFFER
 * The divider moves on the clk fall, and the sub-rate flops must take the full-rate flops in the
 * middle of their 800 ps, about one full-rate clock-to-output after that fall. So clk8 is buffered
-* straight from the storage node of j3, and its path is as long as that of the full-rate flops.
+* straight from the storage node of j3.
 xmd1 c8n j3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the clk8 stage and the sub-rate flops
 xmd2 c8n j3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the clk8 stage and the sub-rate flops
 xmd3 clk8 c8n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 fF outside and the sub-rate flops
