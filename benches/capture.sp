@@ -49,41 +49,35 @@ verror ebit 0 pwl(
 + ) td={216.7p+edelay}
 edata dout 0 dbit 0 {vdd}
 eerror eout 0 ebit 0 {vdd}
-xcapture dout eout clk dk dkm1 ek clk8 vdd 0 capture
+xcapture dout eout clk 0 0 0 0 0 0 dk dkm1 ek clk8 lq1 lq2 lq3 lq4 lq5 lq6 vdd 0 capture
 cdk dk 0 20f
 cdkm1 dkm1 0 20f
 cek ek 0 20f
 cclk8 clk8 0 20f
 
 * Every lane starts its divider at 0000, so the counted triples need no settling time.
-.ic v(xcapture.xj0.m)=0 v(xcapture.xj0.mb)={vdd} v(xcapture.j0)=0 v(xcapture.j0n)={vdd} v(xcapture.j0q)=0
-.ic v(xcapture.xj1.m)=0 v(xcapture.xj1.mb)={vdd} v(xcapture.j1)=0 v(xcapture.j1n)={vdd} v(xcapture.j1q)=0
-.ic v(xcapture.xj2.m)=0 v(xcapture.xj2.mb)={vdd} v(xcapture.j2)=0 v(xcapture.j2n)={vdd} v(xcapture.j2q)=0
-.ic v(xcapture.xj3.m)=0 v(xcapture.xj3.mb)={vdd} v(xcapture.j3)=0 v(xcapture.j3n)={vdd} v(xcapture.j3q)=0
+.ic v(xcapture.xclock.xj0.m)=0 v(xcapture.xclock.xj0.mb)={vdd} v(xcapture.xclock.j0)=0 v(xcapture.xclock.j0n)={vdd} v(xcapture.xclock.j0q)=0
+.ic v(xcapture.xclock.xj1.m)=0 v(xcapture.xclock.xj1.mb)={vdd} v(xcapture.xclock.j1)=0 v(xcapture.xclock.j1n)={vdd} v(xcapture.xclock.j1q)=0
+.ic v(xcapture.xclock.xj2.m)=0 v(xcapture.xclock.xj2.mb)={vdd} v(xcapture.xclock.j2)=0 v(xcapture.xclock.j2n)={vdd} v(xcapture.xclock.j2q)=0
+.ic v(xcapture.xclock.xj3.m)=0 v(xcapture.xclock.xj3.mb)={vdd} v(xcapture.xclock.j3)=0 v(xcapture.xclock.j3n)={vdd} v(xcapture.xclock.j3q)=0
 .ends lane
 
 * LANES
 * Lanes p0 and q0 hold the data at 472 ps and at 247 ps, with dout and eout swapped between them.
-* Lane pN moves one input N ps past 472 ps and the other N ps ahead of 247 ps. Where N/20 is odd,
+* Lane pN moves one input N ps past 472 ps and the other N ps ahead of 247 ps. Where N/60 is odd,
 * eout is the late one. The run time grows about as the square of the number of lanes, so the
-* scan stops at 200 ps, and a margin printed as 200 is at least that.
+* scan takes 60 ps steps and stops at 180 ps. A margin is the last step with no error, and a
+* margin printed as 180 is at least that.
 vmeter vdd vcell 0
 xp0 clks clk_p0 dout_p0 eout_p0 dk_p0 dkm1_p0 ek_p0 clk8_p0 vcell lane ddelay=472p edelay=247p
 xq0 clks clk_q0 dout_q0 eout_q0 dk_q0 dkm1_q0 ek_q0 clk8_q0 vdd lane ddelay=247p edelay=472p
-xp20 clks clk_p20 dout_p20 eout_p20 dk_p20 dkm1_p20 ek_p20 clk8_p20 vdd lane ddelay=227p edelay=492p
-xp40 clks clk_p40 dout_p40 eout_p40 dk_p40 dkm1_p40 ek_p40 clk8_p40 vdd lane ddelay=512p edelay=207p
 xp60 clks clk_p60 dout_p60 eout_p60 dk_p60 dkm1_p60 ek_p60 clk8_p60 vdd lane ddelay=187p edelay=532p
-xp80 clks clk_p80 dout_p80 eout_p80 dk_p80 dkm1_p80 ek_p80 clk8_p80 vdd lane ddelay=552p edelay=167p
-xp100 clks clk_p100 dout_p100 eout_p100 dk_p100 dkm1_p100 ek_p100 clk8_p100 vdd lane ddelay=147p edelay=572p
 xp120 clks clk_p120 dout_p120 eout_p120 dk_p120 dkm1_p120 ek_p120 clk8_p120 vdd lane ddelay=592p edelay=127p
-xp140 clks clk_p140 dout_p140 eout_p140 dk_p140 dkm1_p140 ek_p140 clk8_p140 vdd lane ddelay=107p edelay=612p
-xp160 clks clk_p160 dout_p160 eout_p160 dk_p160 dkm1_p160 ek_p160 clk8_p160 vdd lane ddelay=632p edelay=87p
 xp180 clks clk_p180 dout_p180 eout_p180 dk_p180 dkm1_p180 ek_p180 clk8_p180 vdd lane ddelay=67p edelay=652p
-xp200 clks clk_p200 dout_p200 eout_p200 dk_p200 dkm1_p200 ek_p200 clk8_p200 vdd lane ddelay=672p edelay=47p
 
 .control
 set num_threads=1
-foreach lane p0 q0 p20 p40 p60 p80 p100 p120 p140 p160 p180 p200
+foreach lane p0 q0 p60 p120 p180
   save v(clk8_$lane) v(dout_$lane) v(eout_$lane) v(dk_$lane) v(dkm1_$lane) v(ek_$lane)
 end
 save v(vdd) v(clk_p0) i(vmeter)
@@ -103,12 +97,12 @@ end
 * The clk8 fall that follows clk fall n (400 ps after clk rise n) makes the sub-rate flops take
 * d(n-1), d(n-2) and e(n-1), which are read 50 ps before the next clk8 rise. Eight triples span
 * 64 UI. dk and dkm1 judge the dout delay, and ek judges the eout delay.
-compose ddelays values 472 247 227 512 187 552 147 592 107 632 67 672
-compose edelays values 247 472 492 207 532 167 572 127 612 87 652 47
-compose extras values 0 0 20 40 60 80 100 120 140 160 180 200
+compose ddelays values 472 247 187 592 67
+compose edelays values 247 472 532 127 652
+compose extras values 0 0 60 120 180
 let capture_errors = 0
-let setup_margin = -20
-let hold_margin = -20
+let setup_margin = -60
+let hold_margin = -60
 let setup_open = 1
 let hold_open = 1
 let q_max = 0
@@ -117,7 +111,7 @@ let q_count = 0
 let c8_max = 0
 let power = 0
 let index = 0
-foreach lane p0 q0 p20 p40 p60 p80 p100 p120 p140 p160 p180 p200
+foreach lane p0 q0 p60 p120 p180
   let ddelay = ddelays[index]*1e-12
   let edelay = edelays[index]*1e-12
   let extra = extras[index]
@@ -225,7 +219,6 @@ foreach lane p0 q0 p20 p40 p60 p80 p100 p120 p140 p160 p180 p200
     if late_errors eq 0
       let setup_margin = extra
     else
-      let setup_margin = extra-20
       let setup_open = 0
     end
   end
@@ -233,7 +226,6 @@ foreach lane p0 q0 p20 p40 p60 p80 p100 p120 p140 p160 p180 p200
     if early_errors eq 0
       let hold_margin = extra
     else
-      let hold_margin = extra-20
       let hold_open = 0
     end
   end

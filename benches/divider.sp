@@ -1,24 +1,23 @@
 Divide-by-8 of the capture cell started from each of its sixteen states
 
+.include cells/capture.spice
+
 * SUPPLY AND CLOCK
 vvdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 200p 83.3p 83.3p 316.7p 800p)
 rclk clks clk 50
 
 * START
-* One capture cell with its Johnson counter set to one state, eight of which are outside the count.
+* The capture cell's clock section with its Johnson counter set to one state, eight of which are
+* outside the count. clk8 carries the logic and the flops it clocks in the cell.
 * The clk pin is low at the start, so every divider master holds its bit and every slave shows it.
-* The data pins are held low.
 .subckt start clk clk8 vdd j0=0 j1=0 j2=0 j3=0
-xcapture 0 0 clk dk dkm1 ek clk8 vdd 0 capture
-cdk dk 0 20f
-cdkm1 dkm1 0 20f
-cek ek 0 20f
-cclk8 clk8 0 20f
-.ic v(xcapture.xj0.m)={vdd*j0} v(xcapture.xj0.mb)={vdd*(1-j0)} v(xcapture.j0)={vdd*j0} v(xcapture.j0n)={vdd*(1-j0)} v(xcapture.j0q)={vdd*j0}
-.ic v(xcapture.xj1.m)={vdd*j1} v(xcapture.xj1.mb)={vdd*(1-j1)} v(xcapture.j1)={vdd*j1} v(xcapture.j1n)={vdd*(1-j1)} v(xcapture.j1q)={vdd*j1}
-.ic v(xcapture.xj2.m)={vdd*j2} v(xcapture.xj2.mb)={vdd*(1-j2)} v(xcapture.j2)={vdd*j2} v(xcapture.j2n)={vdd*(1-j2)} v(xcapture.j2q)={vdd*j2}
-.ic v(xcapture.xj3.m)={vdd*j3} v(xcapture.xj3.mb)={vdd*(1-j3)} v(xcapture.j3)={vdd*j3} v(xcapture.j3n)={vdd*(1-j3)} v(xcapture.j3q)={vdd*j3}
+xclock clk ck ckb c8n clk8 vdd 0 capture_clock
+cclk8 clk8 0 30f
+.ic v(xclock.xj0.m)={vdd*j0} v(xclock.xj0.mb)={vdd*(1-j0)} v(xclock.j0)={vdd*j0} v(xclock.j0n)={vdd*(1-j0)} v(xclock.j0q)={vdd*j0}
+.ic v(xclock.xj1.m)={vdd*j1} v(xclock.xj1.mb)={vdd*(1-j1)} v(xclock.j1)={vdd*j1} v(xclock.j1n)={vdd*(1-j1)} v(xclock.j1q)={vdd*j1}
+.ic v(xclock.xj2.m)={vdd*j2} v(xclock.xj2.mb)={vdd*(1-j2)} v(xclock.j2)={vdd*j2} v(xclock.j2n)={vdd*(1-j2)} v(xclock.j2q)={vdd*j2}
+.ic v(xclock.xj3.m)={vdd*j3} v(xclock.xj3.mb)={vdd*(1-j3)} v(xclock.j3)={vdd*j3} v(xclock.j3n)={vdd*(1-j3)} v(xclock.j3q)={vdd*j3}
 .ends start
 
 * STATES

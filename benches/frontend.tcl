@@ -327,8 +327,8 @@ proc analyse {name run} {
     }
 
     # CAPTURE
-    # At each clk8 rise the triple launched at the clk8 fall before it must hold d(m-1), d(m-2)
-    # and e(m-1), where m is the last clk edge before that fall.
+    # The divider moves on clk fall m, half a UI after clk edge m, and clk8 falls 300 to 600 ps
+    # later. The triple launched then must hold d(m-1), d(m-2) and e(m-1) at the next clk8 rise.
     set clk8 [vector $raw v(clk8)]
     set outputs [list [vector $raw v(dk)] [vector $raw v(dkm1)] [vector $raw v(ek)]]
     set triples 0
@@ -339,7 +339,7 @@ proc analyse {name run} {
             && $rise < $end} {
         set m ""
         foreach {edge bit} $edges {
-            if {$edge < $fall} {
+            if {$edge + $ui / 2 < $fall - 150e-12} {
                 set m $bit
             }
         }

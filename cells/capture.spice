@@ -33,18 +33,13 @@ xm22 q sb vss vss sky130_fd_pr__nfet_01v8 w={wq} l=0.15 nf=1 ad={0.29*wq} as={0.
 
 .ends capture_flop
 
-.subckt capture dout eout clk dk dkm1 ek clk8 vdd vss
+.subckt capture_clock clk ck ckb c8n clk8 vdd vss
 
 * CLOCK BUFFER
 xmc1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.44 as=0.87 pd=3.58 ps=7.16 $ about 7 fF on the clk pin
 xmc2 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ about 7 fF on the clk pin
 xmc3 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.44 as=0.87 pd=3.58 ps=7.16 $ ck sets the hold time of the full-rate flops
 xmc4 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ ck sets the hold time of the full-rate flops
-
-* FULL-RATE FLOPS
-xfd dout fd fds fdsb ck ckb vdd vss capture_flop
-xfe eout fe fes fesb ck ckb vdd vss capture_flop
-xfp fd fp fps fpsb ck ckb vdd vss capture_flop
 
 * DIVIDER
 * A four-stage Johnson counter, so each loop has at most one gate between flops. A binary
@@ -72,6 +67,18 @@ xmd1 c8n j3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xmd2 c8n j3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the clk8 stage and the sub-rate flops
 xmd3 clk8 c8n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 fF outside and the sub-rate flops
 xmd4 clk8 c8n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 20 fF outside and the sub-rate flops
+.ends capture_clock
+
+.subckt capture dout eout clk level1 level2 level3 level4 level5 level6 dk dkm1 ek clk8
++ levelq1 levelq2 levelq3 levelq4 levelq5 levelq6 vdd vss
+
+* CLOCKS
+xclock clk ck ckb c8n clk8 vdd vss capture_clock
+
+* FULL-RATE FLOPS
+xfd dout fd fds fdsb ck ckb vdd vss capture_flop
+xfe eout fe fes fesb ck ckb vdd vss capture_flop
+xfp fd fp fps fpsb ck ckb vdd vss capture_flop
 
 * SUB-RATE FLOPS
 * They take the full-rate flops on the falling edge of clk8, and the logic samples on its rising edge.
@@ -92,5 +99,20 @@ xmg12 feg fen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 xgd fdg dk gds gdsb c8n clk8 vdd vss capture_flop wq=1
 xgp fpg dkm1 gps gpsb c8n clk8 vdd vss capture_flop wq=1
 xge feg ek ges gesb c8n clk8 vdd vss capture_flop wq=1
+
+* LEVEL REGISTER
+* The logic moves the level about 1 ns after the clk8 rise. Taking it on the clk8 fall gives the
+* DAC about 4.7 ns to settle, the 31 to 32 carry included, before an e(k) that the logic uses.
+* Its clock is buffered off clk8, so the sub-rate flops' clock keeps its load and timing.
+xmlc1 lcp clk8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ light on clk8
+xmlc2 lcp clk8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ light on clk8
+xmlc3 lcn lcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.24 as=0.49 pd=2.26 ps=4.52 $ six flop clocks
+xmlc4 lcn lcp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ six flop clocks
+xl1 level1 levelq1 l1s l1sb lcp lcn vdd vss capture_flop
+xl2 level2 levelq2 l2s l2sb lcp lcn vdd vss capture_flop
+xl3 level3 levelq3 l3s l3sb lcp lcn vdd vss capture_flop
+xl4 level4 levelq4 l4s l4sb lcp lcn vdd vss capture_flop
+xl5 level5 levelq5 l5s l5sb lcp lcn vdd vss capture_flop
+xl6 level6 levelq6 l6s l6sb lcp lcn vdd vss capture_flop
 
 .ends capture

@@ -8,8 +8,9 @@ xslicer pap pan clk dout doutb vdd vss slicer
 
 * ADAPTATION FRONT END
 xeslicer pap pan refp refn clk eout eoutb vdd vss eslicer
-xdac level1 level2 level3 level4 level5 level6 ibias_dac refp refn vdd vss level_dac
-xcapture dout eout clk dk dkm1 ek clk8 vdd vss capture
+xcapture dout eout clk level1 level2 level3 level4 level5 level6 dk dkm1 ek clk8
++ levelq1 levelq2 levelq3 levelq4 levelq5 levelq6 vdd vss capture
+xdac levelq1 levelq2 levelq3 levelq4 levelq5 levelq6 ibias_dac refp refn vdd vss level_dac
 
 * WIRE LOADS
 xwires eqinp eqinn pap pan monp monn vss wire_loads
