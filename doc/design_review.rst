@@ -128,3 +128,83 @@ A second review read the plan for drawing the core, the as-built cells and bench
      - medium
      - ff_hot replaced the project's four rows at ff, 125 C, 1.62 V. One extracted PRBS corner and one offset sample were timed from the first extraction, and the budget was redone from them. With the model and logic benches added, the PRBS transients' step cap went from 5 ps to 10 ps and the offset ramp doubled its rate, and CI took 1126 s on a clean clone.
      - CI prints its wall time, and the README records it with each bench's run time.
+
+Review of the landed core, model and logic
+------------------------------------------
+
+Three reviewers read the landed design, each on one part, with a few short runs of their own. L1 to L3 belong to the redrawn core, which is the next piece of work, and stay open until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - Each equalizer output's 1 to 1.6 mA runs through single via2 and via3 cuts at 2.1 to 3.3 times the kit's 90 C rating, with about 26 ohm of series resistance that the capacitance-only extraction leaves out.
+     - high
+     - Open. Via arrays and exits sized to half the rating, with a check in the layout script and a table of paths.
+     - Not built yet.
+   * - L2
+     - A quarter of the core's bounding box is empty.
+     - medium
+     - Open. The post-amplifier stacks in the column, at most 17,500 um2.
+     - Not built yet.
+   * - L3
+     - eqp and eqn couple 17.2 fF where they run side by side for about 63 um.
+     - medium
+     - Open. The pair is spaced or shielded in the redrawn core.
+     - Not built yet.
+   * - L4
+     - The core's AC and operating-point benches fed it from ideal 50 uA sources and an ideal common mode.
+     - medium
+     - The ac bench feeds each code's core from its own bias cell (20 uA iref) and termination, with both slicers and the level DAC on the post-amplifier, and takes the gain from the equalizer input. The op bench does the same with the schematic core, and puts the held input swing in series between the termination and the equalizer.
+     - Every E row of the chain, rerun at five corners in the CI run of this revision.
+   * - L5
+     - An inverted pulse passed tools/pulse.tcl, which took its undershoot as the cursor.
+     - high
+     - pulse::peak fails when the largest negative excursion exceeds the largest positive one.
+     - Tests: an inverted pulse fails through both procedures, two unequal peaks in both orders, and an undershoot as deep as the main lobe is still accepted.
+   * - L6
+     - The model was compared on magnitude only, so a sign slip in its zero passed every model row but the eye.
+     - medium
+     - The model bench prints the worst phase difference from the transistors over the codes at 625 MHz and 1.25 GHz, as one complex ratio, so no unwrapping is needed.
+     - Row model_phase (at most 5 degrees) at five corners. A copy of the model with the zero's sign flipped gave 171 degrees at tt, run once by hand.
+   * - L7
+     - Smaller slips in the benches, tests and notes.
+     - low
+     - The slicer bench has 50 ps 20-80 % clock edges, 580 ohm sources and the core's own output common mode. term and channel load the termination with the drawn core, its wire loads, a slicer and the bias cell. The adaptation bench counts every clock whose code is not thermometer, and code_in is documented as thermometer only. model_eyes.tcl picks its best eye through fit::best. The run-cpu test asserts a strict increase. The adaptation note names the run behind its flip-flop count and slack, the offset shares name their run, and the layout text says what is drawn (point-symmetric units, route lengths from the script).
+     - slicer, term, channel and adapt_bench rows at their corners, the tests, and the documents.
+
+Review of the front-end plan
+----------------------------
+
+One reviewer read the plan for the adaptation front end and the monitor power-down with the landed cells, and ran short one-thread checks at tt and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - A1
+     - Holding monp and monn low in the power-down mode turns the followers full on.
+     - high
+     - Open. The sinks are switched off and monp and monn are pulled to vdd.
+     - Not built yet. The power-down mode is the next piece of work.
+   * - A2
+     - A level DAC that settles in 4 UI has moved only 13 % of a step by the next e(k) the logic uses.
+     - medium
+     - The level bits are taken again on the falling edge of clk8 inside the capture cell, which leaves about 4.7 ns. The DAC's kickback capacitors were enlarged, which that time allows.
+     - Row level_settle (31 to 32 and back, to half an LSB, at most 4 ns) at five corners, and the frontend bench, whose level changes reach the DAC through the capture cell.
+   * - A3
+     - The new benches push CI past 30 minutes.
+     - medium
+     - frontend runs one counted transient a case, with the level stepped by stop and alter within it, and a short pulse run for the clock placement. The capture scan takes 60 ps steps, and the divider bench simulates only the clock section.
+     - CI wall time in the README, each new bench's run time in the closing note.

@@ -4,7 +4,7 @@ The adaptation block (rtl/adapt.sv) sets the equalizer's boost code and the erro
 
 - The level loop counts e(k): up when the slicer input lies above the level, down otherwise. A net count of 4 steps the 6-bit level by one, saturating at 0 and 63, and restarts the count. The level settles where half the ones lie above it.
 - The code loop counts the vote e(k) XNOR d(k-1), +1 when equal and -1 otherwise. A residual first postcursor makes e(k) follow d(k-1), which asks for more boost. A net count of +32 shifts one more unit into the thermometer code, and -32 shifts one out. The count then restarts, and the code saturates at 0000000 and 1111111.
-- The three decisions are registered once at the block's edge, so the loop acts on them one clock late.
+- The capture cell launches the three decisions on the falling edge of clk8, and the block registers them on the rising edge, so the loop acts on them one clock late.
 
 With adapt low, the code and level registers load code_in and level_in every clock and both counts are held at zero. Raising adapt starts both loops from those values. The reset is synchronous and clears the code to 0000000, the level to 0 and every count.
 
@@ -15,10 +15,10 @@ With adapt low, the code and level registers load code_in and level_in every clo
 | clk | in | 1 | clk/8 of the sampling clock |
 | reset | in | 1 | synchronous reset, active high |
 | adapt | in | 1 | high: both loops run; low: code_in and level_in pass to the outputs |
-| data | in | 1 | d(k), the decimated data decision |
-| data_prev | in | 1 | d(k-1), the decision of the bit before d(k) |
-| error | in | 1 | e(k), slicer input above the data level |
-| code_in | in | 7 | boost code used while adapt is low, code1 in bit 0 |
+| dk | in | 1 | d(k), the decimated data decision, from the capture cell |
+| dkm1 | in | 1 | d(k-1), the decision of the bit before d(k) |
+| ek | in | 1 | e(k), slicer input above the data level |
+| code_in | in | 7 | boost code used while adapt is low, code1 in bit 0, thermometer only (passed unchanged) |
 | level_in | in | 6 | data level used while adapt is low |
 | code | out | 7 | thermometer boost code to code1..code7, registered |
 | level | out | 6 | data-level code to the error slicer's DAC, registered |
@@ -35,7 +35,7 @@ The vote thresholds are parameters (CODE_VOTES = 32, LEVEL_VOTES = 4).
 
 ## Level DAC
 
-We take one level step as 10 mV of differential slicer input, with code 0 at 0 mV, so the 6-bit range ends at 630 mV. The model's one-levels lie between 167 and 544 mV over every corner, channel and code. The error slicer, its level DAC, the full-rate capture of d(k-1) and e(k) and the clock divider are not built, and stay on the pending list.
+One level step is about 10 mV of differential slicer input, with code 0 at 0 mV, so the 6-bit range ends near 630 mV. The model's one-levels lie between 167 and 544 mV over every corner, channel and code. The DAC (cells/level_dac.spice) steers binary-weighted 2 uA units between two res_high_po loads that copy the post-amplifier's loads at a quarter of their width and current, so its step and common mode follow the post-amplifier's over process and temperature. The capture cell takes the level bits again on the falling edge of clk8, so the DAC has about 4.7 ns to settle before an e(k) that the logic uses. The level bench's figures are in the datasheet.
 
 ## Closed-loop testbench
 
@@ -78,10 +78,10 @@ tests/faults/vote_sign.patch makes the vote e(k) XOR d(k-1). The code then steps
 
 ## Flow
 
-The bench adapt_flow (benches/adapt_flow.tcl) runs the stock OpenROAD flow on sky130hd from flow/adapt/config.mk in the run's own folder, with two cores. The block has 24 flip-flops on a 90 by 90 um die.
+The bench adapt_flow (benches/adapt_flow.tcl) runs the stock OpenROAD flow on sky130hd from flow/adapt/config.mk in the run's own folder, with two cores. The block has 25 flip-flops (sky130_fd_sc_hd__dfxtp_1, counted in the synthesis report of the flow run in the CI run of this revision) on a 90 by 90 um die.
 
-- Corners: CORNERS = slow fast, with the kit's ss_n40C_1v60 view as slow and ff_n40C_1v95 as fast. The kit has no view at 1.62 V, 1.98 V or 125 C. At 1.60 V the -40 C view is the slower one: on the routed block OpenSTA gives 0.33 ns of setup slack with it against 1.02 ns with ss_100C_1v60.
-- Constraints (flow/adapt/constraint.sdc): a 6.4 ns clock with 0.1 ns uncertainty, inputs and outputs at 30 % of the period, and a 5 % derate on both edges (set_timing_derate -early 0.95, -late 1.05). HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN are 0.1 ns.
+- Corners: CORNERS = slow fast, with the kit's ss_n40C_1v60 view as slow and ff_n40C_1v95 as fast. The kit has no view at 1.62 V, 1.98 V or 125 C. At 1.60 V the -40 C view is the slower one. In an OpenSTA run by hand on the routed block of the previous revision, whose decisions still had 30 % input delays, it gave 0.33 ns of setup slack against 1.02 ns with ss_100C_1v60.
+- Constraints (flow/adapt/constraint.sdc): a 6.4 ns clock with 0.1 ns uncertainty, dk, dkm1 and ek at half the period plus the capture cell's clk8-to-output (0.312 ns at most, 0.092 ns at least, from the capture bench at ss_cold and ff_cold), the other inputs and the outputs at 30 % of the period, and a 5 % derate on both edges (set_timing_derate -early 0.95, -late 1.05). HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN are 0.1 ns.
 - Figures: route_violations from the detailed router's metrics, and setup_slack_ns and hold_slack_ns from the final report's metrics, which are the worst over both corners. A missing report or an unreadable figure stops the bench with an error.
 
 | figure | limit | value |
