@@ -34,25 +34,30 @@ cdout dout 0 10f
 cdoutb doutb 0 10f
 
 * SETTLING DAC
-* The error slicer beside the data slicer loads this DAC. Its pins step from 31 to 32 at 20 ns
-* and back at 44 ns, on the falling clock edge.
-vset1 set1 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 44n 0 44.05n {vdd})
-vset6 set6 0 pwl(0 0 20n 0 20.05n {vdd} 44n {vdd} 44.05n 0)
+* The error slicer beside the data slicer loads this DAC. Its pins step from 31 to 32 at 4 ns in
+* the first pass and from 32 back to 31 in the second, on a falling clock edge.
+vstep step 0 pwl(0 0 4n 0 4.05n 1)
+vreverse reverse 0 0
+bset1 set1 0 v=v(vdd)*(1-abs(v(step)-v(reverse)))
+bset6 set6 0 v=v(vdd)*abs(v(step)-v(reverse))
 xdacset set1 set1 set1 set1 set1 set6 bdac refps refns vdd 0 level_dac
 xeslicer pap pan refps refns clk eouts eoutbs vdd 0 eslicer
 ceouts eouts 0 10f
 ceoutbs eoutbs 0 10f
 
 * COMMON MODE AND RAMPS
-* Every trip search rides on the post-amplifier's output common mode. A coarse pass ramps
-* -60 mV to +60 mV and back around the DAC's own output, and a fine pass ramps -12 mV to
-* +12 mV and back at 0.6 mV a clock cycle around the coarse trip.
+* Every trip search rides on the post-amplifier's output common mode. Three passes ramp up and
+* back around the centre left by the pass before: +-100 mV at 16 mV a clock cycle, +-16 mV at
+* 2 mV and +-10 mV at 0.6 mV. Each window must hold the error of the pass before plus half the
+* slicer's hysteresis, which the kickback left on the 300 fF outputs raises to several mV.
 ecm cm 0 vol='(v(pap)+v(pan))/2'
-vcoarse coarse 0 pwl(0 -60m 2n -60m 22n 60m 42n -60m)
-vfine fine 0 pwl(0 -12m 2n -12m 34n 12m 66n -12m)
+vcoarse coarse 0 pwl(0 -100m 2n -100m 12n 100m 22n -100m)
+vmid mid 0 pwl(0 -16m 2n -16m 14.8n 16m 27.6n -16m)
+vfine fine 0 pwl(0 -10m 2n -10m 28.6667n 10m 55.3333n -10m)
 vcoarseon coarseon 0 1
+vmidon midon 0 0
 vfineon fineon 0 0
-bramp ramp 0 v=v(coarseon)*v(coarse)+v(fineon)*v(fine)
+bramp ramp 0 v=v(coarseon)*v(coarse)+v(midon)*v(mid)+v(fineon)*v(fine)
 
 * Each source has the post-amplifier's output resistance and capacitance (extraction, wire
 * load and both slicers, 150 fF at tt, less the error slicer's own input). Without the
@@ -165,7 +170,6 @@ ceoutb63 eoutb63 0 10f
 
 .control
 set num_threads=1
-let missing = 0
 
 * RAMP CENTRES
 * The clock is low at the operating point, so every error slicer sits in precharge.
@@ -176,63 +180,132 @@ foreach code 0 1 2 4 8 16 32 63
   let centre = v(refp$code) - v(refn$code)
   alter vcentre$code dc = $&centre
 end
+set s_missing = "0"
+set s_settle = "0"
+set s_cm_error = "-1"
+set s_power = "-1"
+set s_pa_cm = "-1"
 
-* COARSE PASS
-save v(vdd) v(ramp)
+save v(vdd) v(ramp) v(pap) v(pan) v(refps) v(refns) i(vpower0) v(refp0) v(refn0) v(refp63) v(refn63)
 save v(centre0) v(centre1) v(centre2) v(centre4) v(centre8) v(centre16) v(centre32) v(centre63)
 save v(eout0) v(eout1) v(eout2) v(eout4) v(eout8) v(eout16) v(eout32) v(eout63)
-tran 5p 42n 0 10p
-let half = v(vdd) / 2
-foreach code 0 1 2 4 8 16 32 63
-  let t_up = -1
-  let t_down = -1
-  meas tran t_up when v(eout$code)=half rise=1 from=3n to=22n > /dev/null
-  meas tran t_down when v(eout$code)=half fall=1 from=22n to=42n > /dev/null
-  if t_up < 0 | t_down < 0
-    echo "level bench: no coarse trip at level $code"
-    let missing = missing + 1
-  else
-    meas tran ramp_up find v(ramp) at=$&t_up > /dev/null
-    meas tran ramp_down find v(ramp) at=$&t_down > /dev/null
-    meas tran centre find v(centre$code) at=$&t_up > /dev/null
-    let centre = centre + (ramp_up + ramp_down) / 2
-    alter vcentre$code dc = $&centre
+
+foreach pass 1 2 3
+  if $pass = 1
+    set turn = 12n
+    set stop = 22.4n
   end
-end
-set s_missing = "$&missing"
-
-* FINE PASS
-alter vcoarseon dc = 0
-alter vfineon dc = 1
-save v(pap) v(pan) v(refps) v(refns) i(vpower0) v(refp0) v(refn0) v(refp63) v(refn63)
-tran 5p 66n 0 10p
-let missing = $s_missing
-let half = v(vdd) / 2
-
-* TRIP POINTS
-* The trip is read at the sources, because the pins carry the slicer's own kickback at the
-* switching instant. The mean of the up and down switching points cancels hysteresis and delay.
-let codes = vector(8)
-let trips = vector(8)
-let index = 0
-foreach code 0 1 2 4 8 16 32 63
-  let t_up = -1
-  let t_down = -1
-  meas tran t_up when v(eout$code)=half rise=1 from=3n to=34n > /dev/null
-  meas tran t_down when v(eout$code)=half fall=1 from=34n to=66n > /dev/null
-  if t_up < 0 | t_down < 0
-    echo "level bench: no fine trip at level $code"
-    let missing = missing + 1
-  else
-    meas tran ramp_up find v(ramp) at=$&t_up > /dev/null
-    meas tran ramp_down find v(ramp) at=$&t_down > /dev/null
-    meas tran centre find v(centre$code) at=$&t_up > /dev/null
-    let codes[index] = $code
-    let trips[index] = centre + (ramp_up + ramp_down) / 2
+  if $pass = 2
+    alter vcoarseon dc = 0
+    alter vmidon dc = 1
+    alter vreverse dc = 1
+    set turn = 14.8n
+    set stop = 27.6n
   end
-  let index = index + 1
+  if $pass = 3
+    alter vmidon dc = 0
+    alter vfineon dc = 1
+    set turn = 28.6667n
+    set stop = 55.3333n
+  end
+  tran 5p $stop 0 10p
+  let missing = $s_missing
+  let half = v(vdd) / 2
+
+  * TRIP POINTS
+  * The trip is read at the sources, because the pins carry the slicer's own kickback at the
+  * switching instant. The mean of the up and down switching points cancels hysteresis and delay.
+  let codes = vector(8)
+  let trips = vector(8)
+  let hysteresis = vector(8)
+  let index = 0
+  foreach code 0 1 2 4 8 16 32 63
+    let t_up = -1
+    let t_down = -1
+    meas tran t_up when v(eout$code)=half rise=1 from=3n to=$turn > /dev/null
+    meas tran t_down when v(eout$code)=half fall=1 from=$turn to=$stop > /dev/null
+    if t_up < 0 | t_down < 0
+      echo "level bench: no trip at level $code in pass $pass"
+      let missing = missing + 1
+    else
+      meas tran ramp_up find v(ramp) at=$&t_up > /dev/null
+      meas tran ramp_down find v(ramp) at=$&t_down > /dev/null
+      meas tran centre find v(centre$code) at=$&t_up > /dev/null
+      let trip = centre + (ramp_up + ramp_down) / 2
+      let codes[index] = $code
+      let trips[index] = trip
+      let hysteresis[index] = (ramp_up - ramp_down) / 2
+      alter vcentre$code dc = $&trip
+    end
+    let index = index + 1
+  end
+  let trip_mv = 1000 * trips
+  let hysteresis_mv = 1000 * hysteresis
+  echo "pass $pass"
+  print codes trip_mv hysteresis_mv
+
+  * SETTLING
+  * The clocked error slicer kicks the outputs at every edge, so the final value is the same
+  * waveform 15 clock periods later. The band is half the DAC's own mean step at the operating
+  * point, and the settling time is the last 10 ps point outside it within 6 ns of the change.
+  if $pass < 3
+    let settle_band = $s_lsb_dac / 2
+    let vset = v(refps) - v(refns)
+    let t_change = 4.025n
+    let t_last = t_change
+    let t_point = t_change
+    while t_point < t_change + 6n
+      let v_now = 0
+      let v_final = 0
+      meas tran v_now find vset at=$&t_point > /dev/null
+      let t_final = t_point + 12n
+      meas tran v_final find vset at=$&t_final > /dev/null
+      if abs(v_now - v_final) > settle_band
+        let t_last = t_point + 10p
+      end
+      let t_point = t_point + 10p
+    end
+    let settle_worst = max($s_settle, t_last - t_change)
+    set s_settle = "$&settle_worst"
+    let v_before = 0
+    let v_after = 0
+    meas tran v_before find vset at=3.2n > /dev/null
+    meas tran v_after find vset at=20n > /dev/null
+    let v_moved = (v_after - v_before) * (3 - 2 * $pass)
+    if v_moved < settle_band
+      echo "level bench: the settling DAC did not step in pass $pass"
+      let missing = missing + 1
+    end
+  end
+
+  * COMMON MODE AND POWER
+  if $pass = 2
+    let pa_cm = (v(pap) + v(pan)) / 2
+    let dac_cm0 = (v(refp0) + v(refn0)) / 2
+    let dac_cm63 = (v(refp63) + v(refn63)) / 2
+    let pa_cm_avg = -1
+    let cm0_avg = -1
+    let cm63_avg = -1
+    let idac = -1
+    meas tran pa_cm_avg avg pa_cm from=8n to=27.6n > /dev/null
+    meas tran cm0_avg avg dac_cm0 from=8n to=27.6n > /dev/null
+    meas tran cm63_avg avg dac_cm63 from=8n to=27.6n > /dev/null
+    meas tran idac avg i(vpower0) from=8n to=27.6n > /dev/null
+    if pa_cm_avg < 0 | cm0_avg < 0 | cm63_avg < 0 | idac < 0
+      echo "level bench: common mode or power not measured"
+      let missing = missing + 1
+    else
+      let cm_error = max(abs(cm0_avg - pa_cm_avg), abs(cm63_avg - pa_cm_avg))
+      let power = idac * v(vdd)[0]
+      set s_cm_error = "$&cm_error"
+      set s_power = "$&power"
+      set s_pa_cm = "$&pa_cm_avg"
+    end
+  end
+  set s_missing = "$&missing"
 end
 
+* LINE THROUGH CODES 0 AND 63
 if missing = 0
   let step = (trips[7] - trips[0]) / 63
   let monotonic_errors = 0
@@ -245,58 +318,6 @@ if missing = 0
     let error_worst = max(error_worst, abs(trips[k] - trips[0] - codes[k] * step) / step)
     let k = k + 1
   end
-  let trip_mv = 1000 * trips
-  print codes trip_mv
-end
-
-* COMMON MODE AND POWER
-let pa_cm = (v(pap) + v(pan)) / 2
-let dac_cm0 = (v(refp0) + v(refn0)) / 2
-let dac_cm63 = (v(refp63) + v(refn63)) / 2
-let pa_cm_avg = -1
-let cm0_avg = -1
-let cm63_avg = -1
-let idac = -1
-meas tran pa_cm_avg avg pa_cm from=10n to=66n > /dev/null
-meas tran cm0_avg avg dac_cm0 from=10n to=66n > /dev/null
-meas tran cm63_avg avg dac_cm63 from=10n to=66n > /dev/null
-meas tran idac avg i(vpower0) from=10n to=66n > /dev/null
-if pa_cm_avg < 0 | cm0_avg < 0 | cm63_avg < 0 | idac < 0
-  echo "level bench: common mode or power not measured"
-  let missing = missing + 1
-end
-
-* SETTLING, 31 TO 32 AND BACK
-* The clocked error slicer kicks the outputs at every edge, so the final value is the same
-* waveform 20 clock periods later. The band is half the DAC's own mean step at the operating
-* point, and the settling time is the last 10 ps point outside it within 2 ns of the change.
-let settle_band = $s_lsb_dac / 2
-let vset = v(refps) - v(refns)
-let settle_worst = 0
-foreach change 20.025e-9 44.025e-9
-  let t_change = $change
-  let t_last = t_change
-  let t_point = t_change
-  while t_point < t_change + 2n
-    let v_now = 0
-    let v_final = 0
-    meas tran v_now find vset at=$&t_point > /dev/null
-    let t_final = t_point + 16n
-    meas tran v_final find vset at=$&t_final > /dev/null
-    if abs(v_now - v_final) > settle_band
-      let t_last = t_point + 10p
-    end
-    let t_point = t_point + 10p
-  end
-  let settle_worst = max(settle_worst, t_last - t_change)
-end
-let v_32 = 0
-let v_31 = 0
-meas tran v_32 find vset at=40n > /dev/null
-meas tran v_31 find vset at=64n > /dev/null
-if v_32 - v_31 < settle_band
-  echo "level bench: the settling DAC did not step"
-  let missing = missing + 1
 end
 
 if missing > 0
@@ -304,12 +325,11 @@ if missing > 0
   let monotonic_errors = missing
   echo "level_monotonic_errors = $&monotonic_errors"
 else
-  let vsupply = v(vdd)[0]
   let level_step_mv = 1000 * step
-  let cm_error_mv = 1000 * max(abs(cm0_avg - pa_cm_avg), abs(cm63_avg - pa_cm_avg))
-  let settle_ns = 1e9 * settle_worst
-  let power_uw = 1e6 * idac * vsupply
-  let pa_cm_v = pa_cm_avg
+  let cm_error_mv = 1000 * $s_cm_error
+  let settle_ns = 1e9 * $s_settle
+  let power_uw = 1e6 * $s_power
+  let pa_cm_v = $s_pa_cm
   echo "level_step_mv = $&level_step_mv"
   echo "level_error_lsb = $&error_worst"
   echo "level_monotonic_errors = $&monotonic_errors"

@@ -79,10 +79,12 @@ xrlp refp vdd vss sky130_fd_pr__res_high_po w=1.41 l=9
 xrln refn vdd vss sky130_fd_pr__res_high_po w=1.41 l=9
 
 * KICKBACK CAPACITORS
-* The error slicer's threshold pair kicks refp and refn at every clock edge. Without these caps
-* the kick on the 2.35 kohm outputs outweighs the one on the post-amplifier's 580 ohm and 150 fF,
-* and the trip at level 32 fell 45 mV short. At about 60 fF the two kicks balance at tt.
-xcp refp vdd sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xcn refn vdd sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+* The error slicer's threshold pair kicks refp and refn at every clock edge, and on the 2.35 kohm
+* outputs that kick bent the trip curve by more than half an LSB. About 300 fF a side holds the
+* outputs still through a decision. The time constant of about 0.75 ns is allowed because the level
+* bits are re-registered on the clk8 fall. The caps go to vdd, as the loads do, so a supply step
+* moves both outputs with no transient between them and the post-amplifier's outputs.
+xcp refp vdd sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xcn refn vdd sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 .ends level_dac
