@@ -47,17 +47,23 @@ ceoutbs eoutbs 0 10f
 
 * COMMON MODE AND RAMPS
 * Every trip search rides on the post-amplifier's output common mode. Three passes ramp up and
-* back around the centre left by the pass before: +-100 mV at 16 mV a clock cycle, +-16 mV at
-* 2 mV and +-10 mV at 0.6 mV. Each window must hold the error of the pass before plus half the
-* slicer's hysteresis, which the kickback left on the 300 fF outputs raises to several mV.
+* back around the centre left by the pass before: +-100 mV at 16 mV a clock cycle, +-24 mV at
+* 2 mV and +-7 mV at 0.6 mV. The kickback left on the 300 fF outputs gives the slicer up to
+* 10 mV of hysteresis, so the mid window holds it and the fine pass centres its up ramp on the
+* up trip and its down ramp on the down trip. The centre moves by the hysteresis at the turn,
+* where the input is a whole window away from either trip. Each pass also opens below the down
+* trip, because the first decision has no memory and would settle high near the up trip.
 ecm cm 0 vol='(v(pap)+v(pan))/2'
 vcoarse coarse 0 pwl(0 -100m 2n -100m 12n 100m 22n -100m)
-vmid mid 0 pwl(0 -16m 2n -16m 14.8n 16m 27.6n -16m)
-vfine fine 0 pwl(0 -10m 2n -10m 28.6667n 10m 55.3333n -10m)
+vmid mid 0 pwl(0 -24m 2n -24m 21.2n 24m 40.4n -24m)
+vfine fine 0 pwl(0 -7m 2n -7m 20.6667n 7m 39.3333n -7m)
 vcoarseon coarseon 0 1
 vmidon midon 0 0
 vfineon fineon 0 0
 bramp ramp 0 v=v(coarseon)*v(coarse)+v(midon)*v(mid)+v(fineon)*v(fine)
+vmidside midside 0 pwl(0 -1 1.6n -1 1.65n 1 21.2n 1 21.25n -1)
+vfineside fineside 0 pwl(0 -1 1.6n -1 1.65n 1 20.6667n 1 20.7167n -1)
+bside side 0 v=v(midon)*v(midside)+v(fineon)*v(fineside)
 
 * Each source has the post-amplifier's output resistance and capacitance (extraction, wire
 * load and both slicers, 150 fF at tt, less the error slicer's own input). Without the
@@ -65,8 +71,9 @@ bramp ramp 0 v=v(coarseon)*v(coarse)+v(midon)*v(mid)+v(fineon)*v(fine)
 
 * LEVEL 0
 vcentre0 centre0 0 0
-bsrcp0 srcp0 0 v=v(cm)+(v(centre0)+v(ramp))/2
-bsrcn0 srcn0 0 v=v(cm)-(v(centre0)+v(ramp))/2
+vhalf0 half0 0 0
+bsrcp0 srcp0 0 v=v(cm)+(v(centre0)+v(side)*v(half0)+v(ramp))/2
+bsrcn0 srcn0 0 v=v(cm)-(v(centre0)+v(side)*v(half0)+v(ramp))/2
 rsp0 srcp0 inp0 580
 rsn0 srcn0 inn0 580
 cinp0 inp0 0 140f
@@ -79,8 +86,9 @@ ceoutb0 eoutb0 0 10f
 
 * LEVEL 1
 vcentre1 centre1 0 0
-bsrcp1 srcp1 0 v=v(cm)+(v(centre1)+v(ramp))/2
-bsrcn1 srcn1 0 v=v(cm)-(v(centre1)+v(ramp))/2
+vhalf1 half1 0 0
+bsrcp1 srcp1 0 v=v(cm)+(v(centre1)+v(side)*v(half1)+v(ramp))/2
+bsrcn1 srcn1 0 v=v(cm)-(v(centre1)+v(side)*v(half1)+v(ramp))/2
 rsp1 srcp1 inp1 580
 rsn1 srcn1 inn1 580
 cinp1 inp1 0 140f
@@ -92,8 +100,9 @@ ceoutb1 eoutb1 0 10f
 
 * LEVEL 2
 vcentre2 centre2 0 0
-bsrcp2 srcp2 0 v=v(cm)+(v(centre2)+v(ramp))/2
-bsrcn2 srcn2 0 v=v(cm)-(v(centre2)+v(ramp))/2
+vhalf2 half2 0 0
+bsrcp2 srcp2 0 v=v(cm)+(v(centre2)+v(side)*v(half2)+v(ramp))/2
+bsrcn2 srcn2 0 v=v(cm)-(v(centre2)+v(side)*v(half2)+v(ramp))/2
 rsp2 srcp2 inp2 580
 rsn2 srcn2 inn2 580
 cinp2 inp2 0 140f
@@ -105,8 +114,9 @@ ceoutb2 eoutb2 0 10f
 
 * LEVEL 4
 vcentre4 centre4 0 0
-bsrcp4 srcp4 0 v=v(cm)+(v(centre4)+v(ramp))/2
-bsrcn4 srcn4 0 v=v(cm)-(v(centre4)+v(ramp))/2
+vhalf4 half4 0 0
+bsrcp4 srcp4 0 v=v(cm)+(v(centre4)+v(side)*v(half4)+v(ramp))/2
+bsrcn4 srcn4 0 v=v(cm)-(v(centre4)+v(side)*v(half4)+v(ramp))/2
 rsp4 srcp4 inp4 580
 rsn4 srcn4 inn4 580
 cinp4 inp4 0 140f
@@ -118,8 +128,9 @@ ceoutb4 eoutb4 0 10f
 
 * LEVEL 8
 vcentre8 centre8 0 0
-bsrcp8 srcp8 0 v=v(cm)+(v(centre8)+v(ramp))/2
-bsrcn8 srcn8 0 v=v(cm)-(v(centre8)+v(ramp))/2
+vhalf8 half8 0 0
+bsrcp8 srcp8 0 v=v(cm)+(v(centre8)+v(side)*v(half8)+v(ramp))/2
+bsrcn8 srcn8 0 v=v(cm)-(v(centre8)+v(side)*v(half8)+v(ramp))/2
 rsp8 srcp8 inp8 580
 rsn8 srcn8 inn8 580
 cinp8 inp8 0 140f
@@ -131,8 +142,9 @@ ceoutb8 eoutb8 0 10f
 
 * LEVEL 16
 vcentre16 centre16 0 0
-bsrcp16 srcp16 0 v=v(cm)+(v(centre16)+v(ramp))/2
-bsrcn16 srcn16 0 v=v(cm)-(v(centre16)+v(ramp))/2
+vhalf16 half16 0 0
+bsrcp16 srcp16 0 v=v(cm)+(v(centre16)+v(side)*v(half16)+v(ramp))/2
+bsrcn16 srcn16 0 v=v(cm)-(v(centre16)+v(side)*v(half16)+v(ramp))/2
 rsp16 srcp16 inp16 580
 rsn16 srcn16 inn16 580
 cinp16 inp16 0 140f
@@ -144,8 +156,9 @@ ceoutb16 eoutb16 0 10f
 
 * LEVEL 32
 vcentre32 centre32 0 0
-bsrcp32 srcp32 0 v=v(cm)+(v(centre32)+v(ramp))/2
-bsrcn32 srcn32 0 v=v(cm)-(v(centre32)+v(ramp))/2
+vhalf32 half32 0 0
+bsrcp32 srcp32 0 v=v(cm)+(v(centre32)+v(side)*v(half32)+v(ramp))/2
+bsrcn32 srcn32 0 v=v(cm)-(v(centre32)+v(side)*v(half32)+v(ramp))/2
 rsp32 srcp32 inp32 580
 rsn32 srcn32 inn32 580
 cinp32 inp32 0 140f
@@ -157,8 +170,9 @@ ceoutb32 eoutb32 0 10f
 
 * LEVEL 63
 vcentre63 centre63 0 0
-bsrcp63 srcp63 0 v=v(cm)+(v(centre63)+v(ramp))/2
-bsrcn63 srcn63 0 v=v(cm)-(v(centre63)+v(ramp))/2
+vhalf63 half63 0 0
+bsrcp63 srcp63 0 v=v(cm)+(v(centre63)+v(side)*v(half63)+v(ramp))/2
+bsrcn63 srcn63 0 v=v(cm)-(v(centre63)+v(side)*v(half63)+v(ramp))/2
 rsp63 srcp63 inp63 580
 rsn63 srcn63 inn63 580
 cinp63 inp63 0 140f
@@ -188,6 +202,7 @@ set s_pa_cm = "-1"
 
 save v(vdd) v(ramp) v(pap) v(pan) v(refps) v(refns) i(vpower0) v(refp0) v(refn0) v(refp63) v(refn63)
 save v(centre0) v(centre1) v(centre2) v(centre4) v(centre8) v(centre16) v(centre32) v(centre63)
+save v(half0) v(half1) v(half2) v(half4) v(half8) v(half16) v(half32) v(half63)
 save v(eout0) v(eout1) v(eout2) v(eout4) v(eout8) v(eout16) v(eout32) v(eout63)
 
 foreach pass 1 2 3
@@ -199,14 +214,14 @@ foreach pass 1 2 3
     alter vcoarseon dc = 0
     alter vmidon dc = 1
     alter vreverse dc = 1
-    set turn = 14.8n
-    set stop = 27.6n
+    set turn = 21.2n
+    set stop = 40.4n
   end
   if $pass = 3
     alter vmidon dc = 0
     alter vfineon dc = 1
-    set turn = 28.6667n
-    set stop = 55.3333n
+    set turn = 20.6667n
+    set stop = 39.3333n
   end
   tran 5p $stop 0 10p
   let missing = $s_missing
@@ -231,11 +246,16 @@ foreach pass 1 2 3
       meas tran ramp_up find v(ramp) at=$&t_up > /dev/null
       meas tran ramp_down find v(ramp) at=$&t_down > /dev/null
       meas tran centre find v(centre$code) at=$&t_up > /dev/null
+      meas tran half_old find v(half$code) at=$&t_up > /dev/null
       let trip = centre + (ramp_up + ramp_down) / 2
       let codes[index] = $code
       let trips[index] = trip
-      let hysteresis[index] = (ramp_up - ramp_down) / 2
+      let hysteresis[index] = half_old + (ramp_up - ramp_down) / 2
       alter vcentre$code dc = $&trip
+      if $pass > 1
+        let half_new = hysteresis[index]
+        alter vhalf$code dc = $&half_new
+      end
     end
     let index = index + 1
   end
@@ -287,10 +307,10 @@ foreach pass 1 2 3
     let cm0_avg = -1
     let cm63_avg = -1
     let idac = -1
-    meas tran pa_cm_avg avg pa_cm from=8n to=27.6n > /dev/null
-    meas tran cm0_avg avg dac_cm0 from=8n to=27.6n > /dev/null
-    meas tran cm63_avg avg dac_cm63 from=8n to=27.6n > /dev/null
-    meas tran idac avg i(vpower0) from=8n to=27.6n > /dev/null
+    meas tran pa_cm_avg avg pa_cm from=8n to=40.4n > /dev/null
+    meas tran cm0_avg avg dac_cm0 from=8n to=40.4n > /dev/null
+    meas tran cm63_avg avg dac_cm63 from=8n to=40.4n > /dev/null
+    meas tran idac avg i(vpower0) from=8n to=40.4n > /dev/null
     if pa_cm_avg < 0 | cm0_avg < 0 | cm63_avg < 0 | idac < 0
       echo "level bench: common mode or power not measured"
       let missing = missing + 1
