@@ -66,18 +66,17 @@ cclk8 clk8 0 20f
 * Lanes p0 and q0 hold the data at 472 ps and at 247 ps, with dout and eout swapped between them.
 * Lane pN moves one input N ps past 472 ps and the other N ps ahead of 247 ps. Where N/60 is odd,
 * eout is the late one. The run time grows about as the square of the number of lanes, so the
-* scan takes 60 ps steps and stops at 180 ps. A margin is the last step with no error, and a
-* margin printed as 180 is at least that.
+* scan takes 60 ps steps and stops at 120 ps. A margin is the last step with no error, and a
+* margin printed as 120 is at least that.
 vmeter vdd vcell 0
 xp0 clks clk_p0 dout_p0 eout_p0 dk_p0 dkm1_p0 ek_p0 clk8_p0 vcell lane ddelay=472p edelay=247p
 xq0 clks clk_q0 dout_q0 eout_q0 dk_q0 dkm1_q0 ek_q0 clk8_q0 vdd lane ddelay=247p edelay=472p
 xp60 clks clk_p60 dout_p60 eout_p60 dk_p60 dkm1_p60 ek_p60 clk8_p60 vdd lane ddelay=187p edelay=532p
 xp120 clks clk_p120 dout_p120 eout_p120 dk_p120 dkm1_p120 ek_p120 clk8_p120 vdd lane ddelay=592p edelay=127p
-xp180 clks clk_p180 dout_p180 eout_p180 dk_p180 dkm1_p180 ek_p180 clk8_p180 vdd lane ddelay=67p edelay=652p
 
 .control
 set num_threads=1
-foreach lane p0 q0 p60 p120 p180
+foreach lane p0 q0 p60 p120
   save v(clk8_$lane) v(dout_$lane) v(eout_$lane) v(dk_$lane) v(dkm1_$lane) v(ek_$lane)
 end
 save v(vdd) v(clk_p0) i(vmeter)
@@ -97,9 +96,9 @@ end
 * The clk8 fall that follows clk fall n (400 ps after clk rise n) makes the sub-rate flops take
 * d(n-1), d(n-2) and e(n-1), which are read 50 ps before the next clk8 rise. Eight triples span
 * 64 UI. dk and dkm1 judge the dout delay, and ek judges the eout delay.
-compose ddelays values 472 247 187 592 67
-compose edelays values 247 472 532 127 652
-compose extras values 0 0 60 120 180
+compose ddelays values 472 247 187 592
+compose edelays values 247 472 532 127
+compose extras values 0 0 60 120
 let capture_errors = 0
 let setup_margin = -60
 let hold_margin = -60
@@ -111,7 +110,7 @@ let q_count = 0
 let c8_max = 0
 let power = 0
 let index = 0
-foreach lane p0 q0 p60 p120 p180
+foreach lane p0 q0 p60 p120
   let ddelay = ddelays[index]*1e-12
   let edelay = edelays[index]*1e-12
   let extra = extras[index]

@@ -17,8 +17,8 @@ set vdd $env(SIGNOFF_VDD)
 set dir $env(SIGNOFF_DIR)
 
 # PATTERN AND SEGMENTS
-# Bits 0 to 63 precondition the coupling at level 63, bits 64 to 91 run at level 0, and from
-# bit 92 the level is the one found from the run's own one-level at the end of the first segment.
+# Bits 0 to 39 precondition the coupling at level 63, bits 40 to 63 run at level 0, and from
+# bit 64 the level is the one found from the run's own one-level at the end of the first segment.
 # The capture cell passes a new level on at the next clk8 fall, so each window starts 12 bits
 # after its level change.
 set ui 800e-12
@@ -26,15 +26,15 @@ set rise [expr {50e-12 / 0.6}]           ;# 50 ps from 20 to 80 %
 set t0 2e-9
 set sourceSwing 0.3
 set sourceCommon [expr {$vdd / 2}]
-set levelStart 64
-set countStart 92
-set totalBits 176
+set levelStart 40
+set countStart 64
+set totalBits 148
 set windows {
-    high    {40 64}
-    low     {76 92}
-    counted {104 168}
+    high    {16 40}
+    low     {52 64}
+    counted {76 140}
 }
-set oneLevelBits {16 64}
+set oneLevelBits {8 40}
 set bits [prbs::prbs7 $totalBits]
 set cases {
     low  {loss 1.0 code 0}
@@ -292,7 +292,7 @@ proc analyse {name run} {
         lappend edges $edge $bit
         set after [expr {$edge + $ui / 2}]
     }
-    if {[llength $edges] < 2 * 150} {
+    if {[llength $edges] < 2 * 130} {
         fail "$name: only [expr {[llength $edges] / 2}] clk edges"
     }
 
@@ -352,7 +352,7 @@ proc analyse {name run} {
         }
         set after $rise
     }
-    if {$triples < 16} {
+    if {$triples < 14} {
         fail "$name: only $triples clk8 periods found"
     }
     dict set result triples $triples

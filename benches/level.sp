@@ -48,7 +48,7 @@ ceoutbs eoutbs 0 10f
 * COMMON MODE AND RAMPS
 * Every trip search rides on the post-amplifier's output common mode. Three passes ramp up and
 * back around the centre left by the pass before: +-100 mV at 16 mV a clock cycle, +-24 mV at
-* 2 mV and +-7 mV at 0.6 mV. The kickback left on the 300 fF outputs gives the slicer up to
+* 2 mV and +-10 mV at 0.6 mV. The kickback left on the 300 fF outputs gives the slicer up to
 * 10 mV of hysteresis, so the mid window holds it and the fine pass centres its up ramp on the
 * up trip and its down ramp on the down trip. The centre moves by the hysteresis at the turn,
 * where the input is a whole window away from either trip. Each pass also opens below the down
@@ -56,13 +56,13 @@ ceoutbs eoutbs 0 10f
 ecm cm 0 vol='(v(pap)+v(pan))/2'
 vcoarse coarse 0 pwl(0 -100m 2n -100m 12n 100m 22n -100m)
 vmid mid 0 pwl(0 -24m 2n -24m 21.2n 24m 40.4n -24m)
-vfine fine 0 pwl(0 -7m 2n -7m 20.6667n 7m 39.3333n -7m)
+vfine fine 0 pwl(0 -10m 2n -10m 28.6667n 10m 55.3333n -10m)
 vcoarseon coarseon 0 1
 vmidon midon 0 0
 vfineon fineon 0 0
 bramp ramp 0 v=v(coarseon)*v(coarse)+v(midon)*v(mid)+v(fineon)*v(fine)
 vmidside midside 0 pwl(0 -1 1.6n -1 1.65n 1 21.2n 1 21.25n -1)
-vfineside fineside 0 pwl(0 -1 1.6n -1 1.65n 1 20.6667n 1 20.7167n -1)
+vfineside fineside 0 pwl(0 -1 1.6n -1 1.65n 1 28.6667n 1 28.7167n -1)
 bside side 0 v=v(midon)*v(midside)+v(fineon)*v(fineside)
 
 * Each source has the post-amplifier's output resistance and capacitance (extraction, wire
@@ -220,8 +220,8 @@ foreach pass 1 2 3
   if $pass = 3
     alter vmidon dc = 0
     alter vfineon dc = 1
-    set turn = 20.6667n
-    set stop = 39.3333n
+    set turn = 28.6667n
+    set stop = 55.3333n
   end
   tran 5p $stop 0 10p
   let missing = $s_missing

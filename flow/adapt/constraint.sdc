@@ -7,11 +7,11 @@ set_clock_uncertainty 0.1 [get_clocks adapt_clock]
 
 # DECISIONS
 # The capture cell launches dk, dkm1 and ek on the falling edge of clk8, half a period before the
-# edge this block samples on. Its bench measures 92 ps (ff_cold) to 312 ps (ss_cold) from the clk8
+# edge this block samples on. Its bench measures 91 ps (ff_cold) to 314 ps (ss_cold) from the clk8
 # fall to the outputs.
 set decisions [get_ports {dk dkm1 ek}]
-set_input_delay -max [expr {$period / 2 + 0.312}] -clock adapt_clock $decisions
-set_input_delay -min [expr {$period / 2 + 0.092}] -clock adapt_clock $decisions
+set_input_delay -max [expr {$period / 2 + 0.314}] -clock adapt_clock $decisions
+set_input_delay -min [expr {$period / 2 + 0.091}] -clock adapt_clock $decisions
 
 # OTHER INPUTS AND OUTPUTS
 # The mode, reset and static codes come from registers on the same divided clock, and the level

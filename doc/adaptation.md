@@ -81,7 +81,7 @@ tests/faults/vote_sign.patch makes the vote e(k) XOR d(k-1). The code then steps
 The bench adapt_flow (benches/adapt_flow.tcl) runs the stock OpenROAD flow on sky130hd from flow/adapt/config.mk in the run's own folder, with two cores. The block has 25 flip-flops (sky130_fd_sc_hd__dfxtp_1, counted in the synthesis report of the flow run in the CI run of this revision) on a 90 by 90 um die.
 
 - Corners: CORNERS = slow fast, with the kit's ss_n40C_1v60 view as slow and ff_n40C_1v95 as fast. The kit has no view at 1.62 V, 1.98 V or 125 C. At 1.60 V the -40 C view is the slower one. In an OpenSTA run by hand on the routed block of the previous revision, whose decisions still had 30 % input delays, it gave 0.33 ns of setup slack against 1.02 ns with ss_100C_1v60.
-- Constraints (flow/adapt/constraint.sdc): a 6.4 ns clock with 0.1 ns uncertainty, dk, dkm1 and ek at half the period plus the capture cell's clk8-to-output (0.312 ns at most, 0.092 ns at least, from the capture bench at ss_cold and ff_cold), the other inputs and the outputs at 30 % of the period, and a 5 % derate on both edges (set_timing_derate -early 0.95, -late 1.05). HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN are 0.1 ns.
+- Constraints (flow/adapt/constraint.sdc): a 6.4 ns clock with 0.1 ns uncertainty, dk, dkm1 and ek at half the period plus the capture cell's clk8-to-output (0.314 ns at most, 0.091 ns at least, from the capture bench at ss_cold and ff_cold, rounded outward), the other inputs and the outputs at 30 % of the period, and a 5 % derate on both edges (set_timing_derate -early 0.95, -late 1.05). HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN are 0.1 ns.
 - Figures: route_violations from the detailed router's metrics, and setup_slack_ns and hold_slack_ns from the final report's metrics, which are the worst over both corners. A missing report or an unreadable figure stops the bench with an error.
 
 | figure | limit | value |

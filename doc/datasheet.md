@@ -178,7 +178,7 @@ The 14 dB channel closes the eye at code 0000000 at every corner, and at ff_hot 
 
 ## Adaptation logic
 
-rtl/adapt.sv has 24 flip-flops. Its bench closes the loop in Icarus around the model's pulse responses through the 6, 10 and 14 dB channels at every corner, from start codes 0000000 and 1111111 and start levels 0 and 63 (60 cases). Every case settled within one code of the code with the largest eye and within one level step of the mean one-level, with 0 failures and 0 unknown outputs after reset. The stock OpenROAD flow on sky130hd, with the kit's ss_n40C_1v60 and ff_n40C_1v95 views and a 5 % derate, routed the block with 0 violations, 0.372 ns of setup slack and 0.196 ns of hold slack at 156.25 MHz.
+rtl/adapt.sv has 25 flip-flops. Its bench closes the loop in Icarus around the model's pulse responses through the 6, 10 and 14 dB channels at every corner, from start codes 0000000 and 1111111 and start levels 0 and 63 (60 cases). Every case settled within one code of the code with the largest eye and within one level step of the mean one-level, with 0 failures and 0 unknown outputs after reset. The stock OpenROAD flow on sky130hd, with the kit's ss_n40C_1v60 and ff_n40C_1v95 views and a 5 % derate, routed the block with 0 violations, 0.372 ns of setup slack and 0.196 ns of hold slack at 156.25 MHz.
 
 | corner | updates to settle from 0000000 | from 1111111 |
 |---|---|---|

@@ -88,3 +88,15 @@ The first error slicer sat on a level DAC with bare 2.35 kohm outputs. In the ch
 ## Level DAC settling at the carry
 
 The DAC first drove its refn switch from the level pin and its refp switch through one inverter. The skew left the outputs about 50 mV apart for 100 ps at the 31 to 32 carry, and the half-LSB settling took 0.57 ns at tt and 0.59 ns at ss_hot against 0.5 ns. Driving both switches through matched paths halved the glitch but did not close ss_hot. The level bits are now re-registered on the falling edge of clk8 in the capture cell, which leaves about 4.7 ns before the next e(k) that uses them, and the kickback capacitors were enlarged, which the slower settling allows.
+
+## Binary divider stuck at ss_hot
+
+The first divide-by-8 was a 3-bit synchronous binary counter. Its clock-to-output, carry gate, XOR and the master's setup took more than the 800 ps clock period at ss_hot, and its top bit never toggled. It is now a four-stage Johnson counter with at most one gate between flops, made self-correcting by the gate on the input of its second stage (j1 <= j0 and (j1 or not j3)), which leaves the eight counting states alone and brings the other eight into them within five clocks.
+
+## Sub-rate flops racing the full-rate flops
+
+With clk8 buffered through ten stages from the clk fall, it fell 390 to 420 ps after that fall at tt, right at the next clk rise, and in the first front-end run one clk8 triple took a full-rate flop that had just changed. clk8 is now buffered from the last divider stage's storage node, each sub-rate input passes two small inverters, and the front-end bench takes its expected triple from the clk fall that moved the divider rather than from the clk rise nearest the clk8 fall.
+
+## Level DAC bent at ss_cold
+
+The level row asks that every measured trip lie within half an LSB of the straight line through codes 0 and 63. At ss_cold the curve is convex, with code 32 about 7.8 mV under the line (0.90 LSB), while the other corners stay within 0.28 to 0.48 LSB. Three recorded attempts did not move it: kickback capacitors of 60 fF, 300 fF and 600 fF on refp and refn gave 0.90, 0.90 and 0.89 LSB. At ss_cold the DAC's common mode sits 37 mV below the post-amplifier's (9 mV at tt), because the post-amplifier's tail loses more current at its small Vds margin than the DAC's long-channel units, and with the input pair's small overdrive there the threshold pair's gain then depends on the level. The DAC stays monotonic, which is what the loop needs, and the row stays on the pending list with its figure. Matching the replica's common mode at ss_cold is the next step.
