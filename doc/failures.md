@@ -99,4 +99,4 @@ With clk8 buffered through ten stages from the clk fall, it fell 390 to 420 ps a
 
 ## Level DAC bent at ss_cold
 
-The level row asks that every measured trip lie within half an LSB of the straight line through codes 0 and 63. At ss_cold the curve is convex, with code 32 about 7.8 mV under the line (0.90 LSB), while the other corners stay within 0.28 to 0.48 LSB. Three recorded attempts did not move it: kickback capacitors of 60 fF, 300 fF and 600 fF on refp and refn gave 0.90, 0.90 and 0.89 LSB. At ss_cold the DAC's common mode sits 37 mV below the post-amplifier's (9 mV at tt), because the post-amplifier's tail loses more current at its small Vds margin than the DAC's long-channel units, and with the input pair's small overdrive there the threshold pair's gain then depends on the level. The DAC stays monotonic, which is what the loop needs, and the row stays on the pending list with its figure. Matching the replica's common mode at ss_cold is the next step.
+The level row asks that every measured trip lie within half an LSB of the straight line through codes 0 and 63. At ss_cold the curve is convex, with code 32 about 7.8 mV under the line (0.90 LSB), while the other corners stay within 0.28 to 0.48 LSB. Three recorded attempts did not move it: kickback capacitors of 60 fF, 300 fF and 600 fF on refp and refn gave 0.90, 0.90 and 0.89 LSB. The cause is not traced yet. At ss_cold the DAC's common mode sits 37 mV from the post-amplifier's (9 mV at tt), and with the small overdrive of the input pairs there, a threshold pair at another common mode than the signal pair can have a gain that depends on the level. The DAC stays monotonic, which is what the loop needs, and the row stays on the pending list with its figure. Matching the replica's common mode at ss_cold is the next step.
