@@ -60,25 +60,9 @@ proc chain {s code sourceP sourceN clock} {
 # CODE RANKING
 # The AC response from the source to the slicer input at every code. The code whose
 # response stays closest to flat up to the Nyquist frequency ranks first.
+# One deck a code: eight whole receivers in one AC run took about 4 GB and were stopped for
+# memory when several corners ran at once.
 set nyquist [expr {$rate / 2}]
-set deck "* code ranking\n[includes]\nvdd vdd 0 $vdd\n"
-for {set code 0} {$code <= 7} {incr code} {
-    append deck [chain _$code $code "dc $sourceCommon ac 0.5" "dc $sourceCommon ac -0.5" "dc 0"]
-}
-append deck ".control\nset num_threads=1\nset filetype=binary\nac dec 50 1e3 $nyquist\n"
-set saved {}
-for {set code 0} {$code <= 7} {incr code} {
-    append deck "let h$code = v(xdut_$code.pap) - v(xdut_$code.pan)\n"
-    lappend saved h$code
-}
-append deck "let pad = v(padp_0) - v(padn_0)\n"
-append deck "write [file join $dir rank.raw] [join $saved] pad\n.endc\n.end\n"
-set raw [simulate rank $deck]
-
-set frequency {}
-foreach value [rawfile::vector $raw frequency] {
-    lappend frequency [lindex $value 0]
-}
 proc magnitude {pair} {
     expr {hypot([lindex $pair 0], [lindex $pair 1])}
 }
@@ -86,15 +70,29 @@ proc at {frequency values f} {
     set magnitudes [lmap value $values {magnitude $value}]
     eye::interp $frequency $magnitudes $f
 }
-set pad [rawfile::vector $raw pad]
-set channelLoss [expr {20 * log10([at $frequency $pad 1e3] / [at $frequency $pad 625e6])}]
+for {set code 0} {$code <= 7} {incr code} {
+    set deck "* code ranking, code $code\n[includes]\nvdd vdd 0 $vdd\n"
+    append deck [chain "" $code "dc $sourceCommon ac 0.5" "dc $sourceCommon ac -0.5" "dc 0"]
+    append deck ".control\nset num_threads=1\nset filetype=binary\nac dec 50 1e3 $nyquist\n"
+    append deck "let h = v(xdut.pap) - v(xdut.pan)\nlet pad = v(padp) - v(padn)\n"
+    append deck "write [file join $dir rank$code.raw] h pad\n.endc\n.end\n"
+    set raw [simulate rank$code $deck]
+    set response($code) [rawfile::vector $raw h]
+    if {$code == 0} {
+        set frequency {}
+        foreach value [rawfile::vector $raw frequency] {
+            lappend frequency [lindex $value 0]
+        }
+        set pad [rawfile::vector $raw pad]
+        set channelLoss [expr {20 * log10([at $frequency $pad 1e3] / [at $frequency $pad 625e6])}]
+    }
+}
 
 set scores {}
 for {set code 0} {$code <= 7} {incr code} {
-    set response [rawfile::vector $raw h$code]
-    set reference [at $frequency $response 10e6]
+    set reference [at $frequency $response($code) 10e6]
     set worst 0.0
-    foreach f $frequency value $response {
+    foreach f $frequency value $response($code) {
         if {$f < 10e6} continue
         set deviation [expr {abs(20 * log10([magnitude $value] / $reference))}]
         if {$deviation > $worst} {
