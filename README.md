@@ -22,10 +22,10 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | configuration | kind | what it judges | verdict of this revision |
 |---|---|---|---|
-| signoff/seiche_boost.toml | models | every row of the specification on the whole chain with eq_core extracted, the model, the adaptation logic, four planted faults | SIGNOFF PASS |
+| signoff/seiche_boost.toml | models | every row of the specification on the whole chain with eq_core extracted, the adaptation front end, the model, the adaptation logic, four planted faults | SIGNOFF OPEN (level_error at ss_cold) |
 | signoff/eq_core.toml | analog | DRC (KLayout and Magic), LVS, extraction and core_boost of the drawn core, one layout fault | SIGNOFF PASS |
 
-The pending list still holds the adaptation front end (error slicer, level DAC, full-rate capture and clock divider), which is not built. It has no row in the specification, so nothing fails under it.
+The pending list holds one project row, level_error: the level DAC's trip curve lies 0.90 LSB from its straight line at ss_cold against 0.5 LSB, so the chain's configuration ends SIGNOFF OPEN.
 
 ## Results
 

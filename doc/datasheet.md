@@ -65,6 +65,8 @@ With 300 mVppd held on the input the smallest unit current is 50 uA. The post-am
 
 The StrongARM slicer samples on the rising clk edge, and an SR latch holds the decision for the next UI. With a 10 mV input it resolves in 112 to 200 ps from the clk pin edge.
 
+An error slicer beside the data slicer on the post-amplifier output compares the slicer input with a data level from a 6-bit DAC, about 10 mV a step, so e(k) is high when the input lies above the level. The capture cell takes d(k), e(k) and d(k-1) on every clk rise, divides clk by 8 and holds the three decisions for eight UI from each clk8 fall on dk, dkm1 and ek. It also takes the level pins again on the clk8 fall, so the DAC settles for about 4.7 ns before an e(k) that the logic uses.
+
 The adaptation block takes the decimated data decision d(k), the decision before it and the error decision e(k) at clk/8. A vote on e(k) XNOR d(k-1), counted only when d(k) is one, steps the boost code up or down one unit, and a second loop steps the error slicer's 6-bit data level toward the mean one-level. A mode pin chooses the code pins or the loop.
 
 ## Figures over the corners
@@ -213,7 +215,7 @@ The core's own configuration, signoff/eq_core.toml, ended SIGNOFF PASS: zero DRC
 
 ## Before and after extraction
 
-The schematic figures come from `signoff sim signoff/seiche_boost.toml ac prbs --schematic` and `signoff sim signoff/seiche_boost.toml offset --schematic --samples 30` of the same revision, and the extracted ones from `make check`.
+The schematic figures come from `signoff sim signoff/seiche_boost.toml ac prbs --schematic` and `signoff sim signoff/seiche_boost.toml offset --schematic --samples 30` of the revision before the adaptation front end, and the extracted ones from `make check` of that revision. They were not rerun with the front end's load.
 
 | figure | schematic | extracted |
 |---|---|---|
@@ -226,7 +228,7 @@ The schematic figures come from `signoff sim signoff/seiche_boost.toml ac prbs -
 
 ## Offset
 
-The input-referred offset is taken from a ramp up and down at the equalizer input (1.2 mV a clock cycle), with the slicer running at 1.25 GHz. The core's own share is the input that zeroes the post-amplifier output in a DC run of the same sample, and the slicer's share is the chain's offset less the core's. The two shares are not independent: part of the slicer's kickback through the post-amplifier's loads follows the core's own offset, so the shares do not add in quadrature.
+The input-referred offset is taken from a ramp up and down at the equalizer input (1.2 mV a clock cycle), with the slicer running at 1.25 GHz. The core's own share is the input that zeroes the post-amplifier output in a DC run of the same sample, and the slicer's share is the chain's offset less the core's. The two shares are not independent, so they do not add in quadrature. In the schematic run at the locked seed of the revision before the front end, the core alone (5.66 mV) was larger than the whole chain (5.18 mV).
 
 | run | chain | core alone | slicer share |
 |---|---|---|---|
@@ -237,7 +239,7 @@ The input-referred offset is taken from a ramp up and down at the equalizer inpu
 | ss_hot, locked seed, extracted | 5.47 mV | 4.47 mV | 2.71 mV |
 | ff_cold, locked seed, extracted | 5.46 mV | 4.40 mV | 2.86 mV |
 
-The last four rows were run once outside CI on this revision, each with 30 samples:
+The last five rows come from the revision before the adaptation front end, and the last four of them were run once outside CI, each with 30 samples:
 
 ```
 signoff sim signoff/seiche_boost.toml offset --corner tt --seed 2 --samples 30
@@ -264,7 +266,8 @@ Four planted faults run in every `make check` and were all caught.
 
 ## Limits of this revision
 
-- The error slicer with its level DAC, the full-rate capture of d(k-1) and e(k) and the clk/8 divider are not built. The adaptation bench takes its decisions from the model's pulse responses instead, and the row adaptation_cells stays on the pending list.
+- The level DAC's trip curve bends at ss_cold (0.90 LSB from the straight line through codes 0 and 63 against the project's 0.5 LSB), and the row level_error stays on the pending list. The DAC is monotonic at every corner.
+- The closed loop over thousands of updates runs on the model (adapt_bench). The transistor benches show that each sign the loop uses points the right way at every corner, in two runs of 148 bits.
 - The adaptation bench superposes the model's pulse responses, which leaves out the model's output limit, and its pulse decks take the termination and the channel at tt for every corner's table.
 - The fitted parameters move smoothly from code to code at four corners. At ss_cold, codes 0 to 5 put the pole pair near 2 GHz and the real pole near 150 MHz, and codes 6 and 7 the other way round, so a code change between 5 and 6 during a transient passes through in-between responses that no code has. No bench changes the code during a transient.
 - The locked-seed offset on the extraction is 5.49 mV, on the edge of the 5.5 mV that the drawn core aims for, with 2.5 mV of margin to the specification's 8 mV.
