@@ -50,7 +50,8 @@ let pa_tail_margin_v = v(xpa.tail) - @m.xpa.xtail.msky130_fd_pr__nfet_01v8[vdsat
 let mon_sink_margin_v = v(monp) - @m.xpa.xsinkp.msky130_fd_pr__nfet_01v8[vdsat]
 let eq_tail_vdsat_v = @m.xeq.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
 let pa_tail_vdsat_v = @m.xpa.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-print eq_out_cm_v pa_out_cm_v mon_cm_v eq_tail_margin_v pa_tail_margin_v mon_sink_margin_v eq_tail_vdsat_v pa_tail_vdsat_v
+let pa_tail_ma = 1000 * @m.xpa.xtail.msky130_fd_pr__nfet_01v8[id]
+print eq_out_cm_v pa_out_cm_v mon_cm_v eq_tail_margin_v pa_tail_margin_v mon_sink_margin_v eq_tail_vdsat_v pa_tail_vdsat_v pa_tail_ma
 
 * LARGE SIGNAL
 * A long run puts the full 300 mVppd on the input. The side that loses current must keep

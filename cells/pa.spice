@@ -1,9 +1,14 @@
 .subckt pa inp inn outp outn monp monn ibias ibias_mon vdd vss
 
 * TAIL MIRROR
-* 50 uA reference, 1:20 to a 1 mA tail
-xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* The reference sits under a 1:20 replica of the input pair, so its drain follows the tail's own
+* drain. As a plain diode it held 0.75 V against the tail's 0.19 V at ss_cold, and the tail ran
+* 14 % low. Where the replica runs out of headroom (ff) it falls into triode and the reference
+* becomes the old diode, whose error is small there.
+xref refx ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 50 uA, 1:20 to the tail
 xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=439.9 ps=461.9
+xrepp ibias inp refx vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 25 uA, one finger of the pair; at w = 3 the narrower device sat 40 mV higher in Vgs
+xrepn ibias inn refx vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matched to xrepp
 
 * INPUT PAIR
 * Moderate inversion keeps Vgs low at ss_cold. The width stops at 60 um because its Miller load
