@@ -242,6 +242,7 @@ proc pa::draw {} {
     set sink_fingers [expr {$sink_nf + 1}]
     set pair [device pair sky130_fd_pr__nfet_01v8_lvt $pair_w $pair_l $pair_fingers]
     set tail [device tail sky130_fd_pr__nfet_01v8 $tail_w $tail_l $tail_fingers]
+    set rep [device rep sky130_fd_pr__nfet_01v8_lvt $pair_w $pair_l 4]
     set load [resistor load $load_l 4]
     set fol(1) [device fol_p sky130_fd_pr__nfet_01v8_lvt $fol_w $fol_l $fol_nf]
     set fol(-1) [device fol_n sky130_fd_pr__nfet_01v8_lvt $fol_w $fol_l $fol_nf]
@@ -299,6 +300,14 @@ proc pa::draw {} {
     set rise [expr {$sink_w / 2.0 + 1.71 - $fol_w / 2.0}]   ;# follower above its sink, monitor rails aligned
 
     set pair [put $pair $xc $y_pair]
+
+    # replica of the pair between its tail link and the vss column
+    set rep_hw [dict get $rep hw]
+    set x_rep [expr {[lindex $link_x(1) 1] + 0.4 + $rep_hw}]
+    if {$x_rep + $rep_hw > [lindex $vss_x(1) 0] - 0.4} {
+        error "pa: no room for the replica beside the pair"
+    }
+    set rep [put $rep $x_rep $y_pair]
     set tail [put $tail $xc $y_tail]
     set load [put $load $xc $y_load]
     foreach s {1 -1} {
@@ -383,12 +392,12 @@ proc pa::draw {} {
     set tail_rail(tail) [list [expr {$y_tail + 0.4}] [expr {$y_tail + $tail_half - 0.4}]]
     set fingers {}
     for {set f 1} {$f < $tail_fingers - 1} {incr f} {lappend fingers $f}
-    set diodes {}
+    set refs {}
     for {set j 0} {$j <= $tail_fingers} {incr j} {
         set unit [expr {$j / 2 - 1}]
         if {$j % 2 == 0 && $j >= 2 && $j <= 2 * $tail_units} {
             if {$unit >= $ref_first && $unit <= $ref_last} {
-                lappend diodes $j
+                lappend refs $j
                 continue
             }
             drop $tail $j {*}$tail_rail(tail)
@@ -396,13 +405,20 @@ proc pa::draw {} {
             drop $tail $j {*}$tail_rail(vss)
         }
     }
-    bar $tail -1 $fingers $diodes
+    bar $tail -1 $fingers
     tie $tail 0 1
     tie $tail [expr {$tail_fingers - 1}] 1
-    foreach net {vss tail} {
-        rect metal2 [expr {[diff_x $tail 0] - 0.2}] [lindex $tail_rail($net) 0] \
-            [expr {[diff_x $tail $tail_fingers] + 0.2}] [lindex $tail_rail($net) 1]
-    }
+    rect metal2 [expr {[diff_x $tail 0] - 0.2}] [lindex $tail_rail(vss) 0] \
+        [expr {[diff_x $tail $tail_fingers] + 0.2}] [lindex $tail_rail(vss) 1]
+
+    # The tail rail is split over the reference drains, to leave the wide-metal spacing around their
+    # via stack. Each half reaches the pair through its own link below.
+    set ref_left [expr {[diff_x $tail [expr {[lindex $refs 0] - 2}]] + 0.2}]
+    set ref_right [expr {[diff_x $tail [expr {[lindex $refs end] + 2}]] - 0.2}]
+    rect metal2 [expr {[diff_x $tail 0] - 0.2}] [lindex $tail_rail(tail) 0] \
+        $ref_left [lindex $tail_rail(tail) 1]
+    rect metal2 $ref_right [lindex $tail_rail(tail) 0] \
+        [expr {[diff_x $tail $tail_fingers] + 0.2}] [lindex $tail_rail(tail) 1]
 
     # tail node up to the pair on both sides
     foreach s {1 -1} {
@@ -420,6 +436,46 @@ proc pa::draw {} {
     stack $xc $bar_y
     rect metal3 [lindex $ibias_x 0] 0 [lindex $ibias_x 1] [expr {$bar_y + 0.25}]
     pin ibias metal3 [lindex $ibias_x 0] 0 [lindex $ibias_x 1] 1.0
+
+    # REPLICA
+    # dummy, xrepp (inp), xrepn (inn), dummy, drains on ibias and the shared source on refx
+    set rep_rail(ibias) [list [expr {$y_pair + 0.3}] [expr {$y_pair + 1.1}]]
+    set rep_rail(refx) [list [expr {$y_pair - 1.1}] [expr {$y_pair - 0.3}]]
+    foreach {f side net} {1 1 inp 2 -1 inn} {
+        stub $rep $f $side {*}$gate_rail($side,$net)
+        rect metal2 $pair_right [lindex $gate_rail($side,$net) 0] \
+            [expr {[gate_x $rep $f] + 0.3}] [lindex $gate_rail($side,$net) 1]
+    }
+    foreach side {1 -1} {
+        if {[has_pad $rep 0 $side]} {short $rep 0 $side -1}
+        if {[has_pad $rep 3 $side]} {short $rep 3 $side 1}
+    }
+    for {set j 0} {$j <= 4} {incr j} {
+        drop $rep $j {*}$rep_rail([expr {$j == 2 ? "refx" : "ibias"}])
+    }
+    foreach net {ibias refx} {
+        rect metal2 [expr {[diff_x $rep 0] - 0.2}] [lindex $rep_rail($net) 0] \
+            [expr {[diff_x $rep 4] + 0.2}] [lindex $rep_rail($net) 1]
+    }
+
+    # reference drain in the tail rail's gap, across under the link and up to refx
+    set x_refx [diff_x $rep 0]
+    set y_ref [expr {$y_tail + 0.2}]
+    foreach j $refs {
+        stack [diff_x $tail $j] $y_ref
+    }
+    rect metal3 [expr {[diff_x $tail [lindex $refs 0]] - 0.25}] [expr {$y_ref - 0.3}] \
+        [expr {$x_refx + 0.4}] [expr {$y_ref + 0.3}]
+    rect metal3 [expr {$x_refx - 0.4}] [expr {$y_ref - 0.3}] \
+        [expr {$x_refx + 0.4}] [lindex $rep_rail(refx) 1]
+    hop $x_refx [expr {$y_pair - 0.7}] 0.6 0.5
+
+    # replica drains down to the gate bar
+    set x_drain [diff_x $rep 4]
+    hop $x_drain [expr {$y_pair + 0.7}] 0.6 0.5
+    rect metal3 [expr {$x_drain - 0.4}] [expr {$bar_y - 0.25}] \
+        [expr {$x_drain + 0.4}] [lindex $rep_rail(ibias) 1]
+    stack $x_drain $bar_y
 
     # tail ring onto the vss strap
     foreach s {1 -1} {
@@ -453,6 +509,7 @@ proc pa::draw {} {
     }
 
     # vss up the left block, taps on the pair and load rings
+    # On the right the pair's ring reaches the column through the replica's ring, which stands between.
     foreach s {1 -1} {
         set x1 [lindex $vss_x($s) 0]
         set x2 [lindex $vss_x($s) 1]
@@ -462,6 +519,13 @@ proc pa::draw {} {
         foreach device [list $pair $load] y [list [expr {$y_pair + ($pair_half - 0.6) / 2.0}] $y_load] {
             set x [ring_x $device $s]
             tap $x $y
+            if {$s > 0 && [dict get $device name] eq "pair"} {
+                set x_ring [ring_x $rep -1]
+                tap $x_ring $y
+                rect metal1 $x [expr {$y - 0.15}] $x_ring [expr {$y + 0.15}]
+                set x [ring_x $rep 1]
+                tap $x $y
+            }
             rect metal1 $x [expr {$y - 0.15}] $xm [expr {$y + 0.15}]
             stack $xm $y
         }
