@@ -9,11 +9,14 @@ xmbp2 clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.18
 * STRONGARM LATCH
 * Both pairs share the tail. xn carries the inp and refn devices, so eout = 1 when
 * v(inp)-v(inn) exceeds v(refp)-v(refn).
+* The pairs are narrower than the data slicer's because their gates kick pap and pan harder
+* than the stiffer DAC outputs, and the difference grows with the level, so the trip curve
+* bends. At w = 6 code 32 sat 0.50 LSB under the line through codes 0 and 63 at tt.
 xmtail tail clki vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ twice the data slicer's tail for two pairs
-xmin1 xn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as the data slicer's pair
-xmin2 xp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matched to xmin1
-xmrn xn refn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ equal to the signal pair, so the trip is the level at any swing
-xmrp xp refp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matched to xmrn
+xmin1 xn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two thirds of the data slicer's pair, to cut the kick on pap and pan
+xmin2 xp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to xmin1
+xmrn xn refn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ equal to the signal pair, so the trip is the level at any swing
+xmrp xp refp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to xmrn
 xmcn1 latn latp xn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as the data slicer
 xmcn2 latp latn xp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ matched to xmcn1
 xmcp1 latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ restores the high side to vdd

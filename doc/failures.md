@@ -99,4 +99,9 @@ With clk8 buffered through ten stages from the clk fall, it fell 390 to 420 ps a
 
 ## Level DAC bent at ss_cold
 
-The level row asks that every measured trip lie within half an LSB of the straight line through codes 0 and 63. At ss_cold the curve is convex, with code 32 about 7.8 mV under the line (0.90 LSB), while the other corners stay within 0.28 to 0.48 LSB. Three recorded attempts did not move it: kickback capacitors of 60 fF, 300 fF and 600 fF on refp and refn gave 0.90, 0.90 and 0.89 LSB. The cause is not traced yet. At ss_cold the DAC's common mode sits 37 mV from the post-amplifier's (9 mV at tt), and with the small overdrive of the input pairs there, a threshold pair at another common mode than the signal pair can have a gain that depends on the level. The DAC stays monotonic, which is what the loop needs, and the row stays on the pending list with its figure. Matching the replica's common mode at ss_cold is the next step.
+The level row asks that every measured trip lie within half an LSB of the straight line through codes 0 and 63. In the first front-end run the curve at ss_cold was convex, with code 32 about 7.8 mV under the line (0.90 LSB), while the other corners stayed within 0.28 to 0.48 LSB. Kickback capacitors of 60 fF, 300 fF and 600 fF on refp and refn gave 0.90, 0.90 and 0.89 LSB, so the kick on the DAC outputs was not the cause.
+
+The cause was the post-amplifier's tail. Its reference was a plain diode at 0.75 V while the tail's drain sat at 0.19 V at ss_cold, so the tail carried 0.86 mA instead of 1 mA and the post-amplifier's output common mode sat 37 mV above the DAC's. The signal and threshold pairs share the error slicer's tail, and with two pairs at different common modes the trip gain changes with the level. The fixes, each run with the level deck at five corners:
+
+1. The tail's reference now sits under a replica of one input finger on each side (cells/pa.spice), so its drain follows the tail's drain. The tail current is 0.98 to 1.01 mA at five corners (0.86 to 1.005 mA before), the common-mode gap fell to 2.2 to 4.7 mV, and level_error at ss_cold fell to 0.20 LSB. With the core's schematic the other corners gave 0.43 to 0.50 LSB (tt 0.495), too close to the limit. A replica finger of w = 3 um first left the reference 40 mV higher in Vgs than the pair, and the width is now the pair's 5 um.
+2. The remaining bend is the kick of the error slicer's own gates. On the chain the signal pair sits on pap and pan (about 580 ohm and 150 fF), the threshold pair on the DAC outputs (2.35 kohm and 300 fF), and each decision kicks the softer signal side further. The kick grows with the level, so the trip curve sags at mid codes. At tt the bench showed 0.16 LSB with 450 fF on the signal sources instead of 140 fF, 0.49 LSB with the DAC capacitors doubled, and 0.55 and 0.38 LSB with the signal common mode moved by -3 mV and +5 mV. A trial with separate tails for the two pairs lost the trip at code 63 in the search windows and was not taken further. Narrower pairs in the error slicer cut the kick itself, with 0.24 LSB at w = 4 um and 0.14 LSB at w = 3 um at tt. The pairs are now w = 4 um, which keeps their offset near the data slicer's, and level_error is 0.17 to 0.36 LSB at five corners on the extracted core (level bench, worst ff_cold).
