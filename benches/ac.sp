@@ -1,6 +1,7 @@
 Equalizer and post-amplifier AC response over the boost codes
 
 .option num_threads=1
+.options klu
 .include cells/rx_term.spice
 .include cells/bias.spice
 .include cells/eq_core.spice

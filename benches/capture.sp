@@ -1,5 +1,7 @@
 Capture cell at 1.25 GHz: full-rate flops, divide-by-8 and sub-rate flops
 
+.options klu
+
 * SUPPLY AND CLOCK
 vvdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 200p 83.3p 83.3p 316.7p 800p)

@@ -1,5 +1,6 @@
 Bench channel loss at 625 MHz, source to terminated pad
 
+.options klu
 .include $ROOT/benches/channel.spice
 .include cells/eq_core.spice
 .include cells/slicer.spice

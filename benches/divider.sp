@@ -1,5 +1,6 @@
 Divide-by-8 of the capture cell started from each of its sixteen states
 
+.options klu
 .include cells/capture.spice
 
 * SUPPLY AND CLOCK

@@ -91,6 +91,7 @@ rtclk tclksrc tclk 50
 xtest tinp tinn tclk tdout tdoutb vdd 0 slicer
 ctdout tdout 0 10f
 ctdoutb tdoutb 0 10f
+.options klu
 .control
 set num_threads=1
 set filetype=binary
@@ -178,6 +179,7 @@ proc counted {name loss code place} {
     set deck [header "adaptation front end, PRBS7"]
     append deck [chain::receiver "" $code "pwl($positive)" "pwl($negative)" $clock $vdd -loss $loss -level 63]
     append deck "
+.options klu
 .control
 set num_threads=1
 set filetype=binary

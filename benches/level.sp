@@ -1,6 +1,7 @@
 Error slicer trip points over the level codes, level DAC settling and common mode
 
 .option num_threads=1
+.options klu
 .include cells/eq_core.spice
 .include cells/slicer.spice
 .include cells/eslicer.spice

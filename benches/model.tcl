@@ -86,7 +86,7 @@ cmonp@ monp@ 0 0.5p
 cmonn@ monn@ 0 0.5p"
     append deck [acSources $k [string map [list @ $k] $core]]
 }
-append deck ".control\nset num_threads=1\nset filetype=binary\nop\n"
+append deck ".options klu\n.control\nset num_threads=1\nset filetype=binary\nop\n"
 append deck "write transistors_op.raw v(outp0) v(outn0)\nac dec 40 1e5 1e10\n"
 set saved {}
 for {set k 0} {$k <= 7} {incr k} {
@@ -200,7 +200,7 @@ for {set k 0} {$k <= 7} {incr k} {
 xwires@ inp@ inn@ outp@ outn@ 0 0 0 wire_loads"
     append deck [acSources $k [string map [list @ $k] $model]]
 }
-append deck ".control\npre_osdi $osdi\nset num_threads=1\nset filetype=binary\nac dec 40 1e5 1e10\n"
+append deck ".options klu\n.control\npre_osdi $osdi\nset num_threads=1\nset filetype=binary\nac dec 40 1e5 1e10\n"
 set saved {}
 for {set k 0} {$k <= 7} {incr k} {
     append deck "let vo$k = v(outp$k) - v(outn$k)\n"
@@ -268,7 +268,7 @@ append deck "vdd vdd 0 $vdd\nvhi hi 0 $vdd\n[modelchain::source $positive $negat
 for {set k 0} {$k <= 7} {incr k} {
     append deck [modelchain::chain $k $k 1.0]
 }
-append deck ".control\npre_osdi $osdi\nset num_threads=1\nset filetype=binary\n"
+append deck ".options klu\n.control\npre_osdi $osdi\nset num_threads=1\nset filetype=binary\n"
 set saved {}
 set probes {}
 for {set k 0} {$k <= 7} {incr k} {

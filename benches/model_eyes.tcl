@@ -57,7 +57,7 @@ foreach {loss scale} {6 0.54 10 1.0 14 1.54} {
         lappend probes v(outp_$k) v(outn_$k)
         lappend saved eye$k
     }
-    append deck ".control\npre_osdi $osdi\nset num_threads=1\nset filetype=binary\n"
+    append deck ".options klu\n.control\npre_osdi $osdi\nset num_threads=1\nset filetype=binary\n"
     append deck "save [join $probes]\ntran 5p $stop 0 10p\n"
     for {set k 0} {$k <= 7} {incr k} {
         append deck "let eye$k = v(outp_$k) - v(outn_$k)\n"

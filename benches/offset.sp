@@ -1,6 +1,7 @@
 Input-referred offset of the chain from the equalizer input
 
 .option num_threads=1
+.options klu
 .include cells/eq_core.spice
 .include cells/slicer.spice
 .include cells/eslicer.spice

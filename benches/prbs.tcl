@@ -73,7 +73,7 @@ proc at {frequency values f} {
 for {set code 0} {$code <= 7} {incr code} {
     set deck "* code ranking, code $code\n[includes]\nvdd vdd 0 $vdd\n"
     append deck [chain "" $code "dc $sourceCommon ac 0.5" "dc $sourceCommon ac -0.5" "dc 0"]
-    append deck ".control\nset num_threads=1\nset filetype=binary\nac dec 50 1e3 $nyquist\n"
+    append deck ".options klu\n.control\nset num_threads=1\nset filetype=binary\nac dec 50 1e3 $nyquist\n"
     append deck "let h = v(xdut.pap) - v(xdut.pan)\nlet pad = v(padp) - v(padn)\n"
     append deck "write [file join $dir rank$code.raw] h pad\n.endc\n.end\n"
     set raw [simulate rank$code $deck]
@@ -112,7 +112,9 @@ proc transient {name code clockDelay} {
     set clock "pulse(0 $vdd $clockDelay $rise $rise [expr {$ui / 2 - $rise}] $ui)"
     set deck "* prbs transient\n[includes]\nvdd vdd 0 $vdd\n"
     append deck [chain "" $code "pwl($positive)" "pwl($negative)" $clock]
-    append deck ".control\nset num_threads=1\nset filetype=binary\n"
+    # KLU gives the same time points and figures as the default solver for about a fifth less
+    # CPU time. It breaks .noise, which no deck here runs.
+    append deck ".options klu\n.control\nset num_threads=1\nset filetype=binary\n"
     append deck "save v(xdut.eqinp) v(xdut.eqinn) v(xdut.pap) v(xdut.pan) v(monp) v(monn)\n"
     append deck "save v(clk) v(xdut.xslicer.latp) v(xdut.xslicer.latn) v(dout) i(vdd)\n"
     # A 10 ps step cap cuts the run time by a quarter to a half against 5 ps. It moved the

@@ -93,7 +93,7 @@ foreach corner $corners {
         for {set code 0} {$code <= 7} {incr code} {
             append deck [modelchain::chain _$code $code $loss]
         }
-        append deck ".control\npre_osdi $osdi\nset num_threads=1\nset filetype=binary\n"
+        append deck ".options klu\n.control\npre_osdi $osdi\nset num_threads=1\nset filetype=binary\n"
         set saved {}
         for {set code 0} {$code <= 7} {incr code} {
             append deck "save v(outp_$code) v(outn_$code)\n"

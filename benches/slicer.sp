@@ -1,5 +1,7 @@
 StrongARM slicer, 10 mV alternating input at 1.25 GHz
 
+.options klu
+
 * SUPPLY AND CLOCK
 * Edges of 83.3 ps are 50 ps from 20 to 80 %. The delay puts the first 50 % crossing at 225 ps.
 vvdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 AC-coupled termination, corner, common mode and input resistance
 
+.options klu
 .include cells/eq_core.spice
 .include cells/slicer.spice
 .include cells/wire_loads.spice
