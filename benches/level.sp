@@ -54,16 +54,19 @@ ceoutbs eoutbs 0 10f
 * up trip and its down ramp on the down trip. The centre moves by the hysteresis at the turn,
 * where the input is a whole window away from either trip. Each pass also opens below the down
 * trip, because the first decision has no memory and would settle high near the up trip.
+* The fine ramps stop 4 mV past the trip that they centre, because the mid pass leaves each trip
+* within 2.5 mV of its estimate. The fine ramp jumps from +4 mV to +10 mV at the turn, and both
+* of its ramps meet the clock edges at the same levels as whole +-10 mV ones.
 ecm cm 0 vol='(v(pap)+v(pan))/2'
 vcoarse coarse 0 pwl(0 -100m 2n -100m 12n 100m 22n -100m)
 vmid mid 0 pwl(0 -24m 2n -24m 21.2n 24m 40.4n -24m)
-vfine fine 0 pwl(0 -10m 2n -10m 28.6667n 10m 55.3333n -10m)
+vfine fine 0 pwl(0 -10m 2n -10m 20.6667n 4m 20.7167n 9.9625m 39.3333n -4m)
 vcoarseon coarseon 0 1
 vmidon midon 0 0
 vfineon fineon 0 0
 bramp ramp 0 v=v(coarseon)*v(coarse)+v(midon)*v(mid)+v(fineon)*v(fine)
 vmidside midside 0 pwl(0 -1 1.6n -1 1.65n 1 21.2n 1 21.25n -1)
-vfineside fineside 0 pwl(0 -1 1.6n -1 1.65n 1 28.6667n 1 28.7167n -1)
+vfineside fineside 0 pwl(0 -1 1.6n -1 1.65n 1 20.6667n 1 20.7167n -1)
 bside side 0 v=v(midon)*v(midside)+v(fineon)*v(fineside)
 
 * Each source has the post-amplifier's output resistance and capacitance (extraction, wire
@@ -221,8 +224,8 @@ foreach pass 1 2 3
   if $pass = 3
     alter vmidon dc = 0
     alter vfineon dc = 1
-    set turn = 28.6667n
-    set stop = 55.3333n
+    set turn = 20.6667n
+    set stop = 39.3333n
   end
   tran 5p $stop 0 10p
   let missing = $s_missing
