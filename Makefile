@@ -45,6 +45,8 @@ check: test layout
 	    [ $$code -eq 0 ] || status=$$code; \
 	done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
+	echo; echo "Bench CPU seconds:"; \
+	tclsh tools/cpu.tcl $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
 	exit $$status
 
 # passives against transistors, outside CI

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools process.tcl]
 
 proc fail {message} {
     puts stderr "adapt_bench: $message"
@@ -204,3 +205,4 @@ puts "run_updates = $run"
 puts "window_updates = $window"
 puts "pulse_s = [format %.1f $pulseSeconds]"
 puts "loop_s = [format %.1f $loopSeconds]"
+puts "cpu_s = [process::cpu]"

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools process.tcl]
 
 proc fail {message} {
     puts stderr "adapt_flow: $message"
@@ -59,3 +60,4 @@ puts "route_violations = [expr {int($violations)}]"
 puts "setup_slack_ns = [format %.3f $setup]"
 puts "hold_slack_ns = [format %.3f $hold]"
 puts "flow_s = $seconds"
+puts "cpu_s = [process::cpu]"
