@@ -17,12 +17,20 @@ xbias iref beq bpa bmon bdac vdd 0 bias
 vclk clksrc 0 pulse(0 {vdd} 0.4n 83p 83p 317p 0.8n)
 rclk clksrc clk 50
 
-* RAMP
-* The differential input ramps from -30 mV to +30 mV and back at 1.2 mV a clock cycle. Taking the
-* mean of the two switching points cancels both the slicer's hysteresis and the chain's delay. Half
-* this rate moved no sample's offset by more than 0.33 mV, at twice the run time.
-vrp rampp vcm pwl(0 -15m 2n -15m 42n 15m 82n -15m)
-vrn rampn vcm pwl(0 15m 2n 15m 42n -15m 82n 15m)
+* RAMPS
+* A coarse pass ramps the differential input from -30 mV to +30 mV and back at 4.8 mV a clock
+* cycle. The fine pass ramps 12 mV either side of the coarse centre at 1.2 mV a clock cycle, with
+* the centre rounded to 1.2 mV, so it meets the clock edges at the same levels as one ramp from
+* -30 mV would. Taking the mean of the two switching points cancels both the slicer's hysteresis
+* and the chain's delay. Half this rate moved no sample's offset by more than 0.33 mV, at twice
+* the run time.
+vcoarse coarse 0 pwl(0 -30m 2n -30m 12n 30m 22n -30m)
+vfine fine 0 pwl(0 -12m 2n -12m 18n 12m 34n -12m)
+vcoarseon coarseon 0 1
+vfineon fineon 0 0
+bramp ramp 0 v=v(coarseon)*v(coarse)+v(fineon)*v(fine)
+brp rampp vcm v=v(ramp)/2
+brn rampn vcm v=-v(ramp)/2
 vshiftp rampp shiftp 0
 vshiftn rampn shiftn 0
 rsp shiftp inp 50
@@ -62,11 +70,28 @@ set s_core_gain = "$&core_gain"
 alter vshiftp dc=0
 alter vshiftn dc=0
 
-tran 5p 82n 0 10p
+* COARSE PASS
+tran 5p 22.4n 0 10p
 let vin = v(inp) - v(inn)
 let half = v(vdd) / 2
-meas tran t_up when v(dout)=half rise=1 from=3n to=42n
-meas tran t_down when v(dout)=half fall=1 from=43n to=82n
+meas tran t_up_coarse when v(dout)=half rise=1 from=3n to=12n
+meas tran t_down_coarse when v(dout)=half fall=1 from=13n to=22n
+meas tran v_up_coarse find vin at=t_up_coarse
+meas tran v_down_coarse find vin at=t_down_coarse
+let centre = 1.2m * floor((v_up_coarse + v_down_coarse) / 2.4m + 0.5)
+let shift = -centre / 2
+alter vshiftp dc=$&shift
+let shift = centre / 2
+alter vshiftn dc=$&shift
+
+* FINE PASS
+alter vcoarseon dc=0
+alter vfineon dc=1
+tran 5p 34n 0 10p
+let vin = v(inp) - v(inn)
+let half = v(vdd) / 2
+meas tran t_up when v(dout)=half rise=1 from=3n to=18n
+meas tran t_down when v(dout)=half fall=1 from=19n to=34n
 meas tran v_up find vin at=t_up
 meas tran v_down find vin at=t_down
 let offset_mv = 1000 * (v_up + v_down) / 2
