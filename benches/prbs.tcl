@@ -159,39 +159,125 @@ proc millivolts {value} {
     format %.2f [expr {1000 * $value}]
 }
 
-# Two candidates with the clock at mid-bit, to pick the code and measure the slicer delay
-set results {}
-foreach code $candidates {
-    if {[catch {transient code$code $code [expr {$t0 + $ui / 2}]} result]} {
-        puts stderr $result
-        exit 1
+# PLACEMENT
+# A single 300 mV pulse through the chain gives the cursor's latency, and a slicer beside the
+# chain, fed an alternating 150 mV at the post-amplifier's common mode through 580 ohm, gives the
+# clk-to-decision delay. The clk pin edge goes to the cursor less that delay, as in the front-end
+# bench. Each candidate then needs one whole-chain transient, whose eye decides between them and
+# whose decisions are counted.
+proc placement {name code} {
+    global vdd ui rise t0 sourceCommon sourceSwing
+    set slicerInput 0.15
+    set high [expr {$sourceCommon + $sourceSwing / 2}]
+    set low [expr {$sourceCommon - $sourceSwing / 2}]
+    set end [expr {$t0 + $ui}]
+    set stop [expr {$t0 + 14 * $ui}]
+    set positive "0 $sourceCommon $t0 $sourceCommon [expr {$t0 + $rise}] $high $end $high [expr {$end + $rise}] $sourceCommon"
+    set negative "0 $sourceCommon $t0 $sourceCommon [expr {$t0 + $rise}] $low $end $low [expr {$end + $rise}] $sourceCommon"
+    set clock "pulse(0 $vdd [expr {$ui / 2}] $rise $rise [expr {$ui / 2 - $rise}] $ui)"
+    set deck "* prbs placement\n[includes]\nvdd vdd 0 $vdd\n"
+    append deck [chain "" $code "pwl($positive)" "pwl($negative)" "dc 0"]
+    append deck "
+bcm slicercm 0 v=(v(xdut.pap)+v(xdut.pan))/2
+vtp tp slicercm pulse($slicerInput -$slicerInput 0 $rise $rise [expr {$ui - $rise}] [expr {2 * $ui}])
+vtn tn slicercm pulse(-$slicerInput $slicerInput 0 $rise $rise [expr {$ui - $rise}] [expr {2 * $ui}])
+rtp tp tinp 580
+rtn tn tinn 580
+vtclk tclksrc 0 $clock
+rtclk tclksrc tclk 50
+xtest tinp tinn tclk tdout tdoutb vdd 0 slicer
+ctdout tdout 0 10f
+ctdoutb tdoutb 0 10f
+.options klu
+.control
+set num_threads=1
+set filetype=binary
+save v(xdut.pap) v(xdut.pan) v(tclk) v(xtest.latp) v(xtest.latn)
+tran 2p $stop 0 10p
+let slicerdiff = v(xdut.pap) - v(xdut.pan)
+write [file join [set ::dir] $name.raw] slicerdiff v(tclk) v(xtest.latp) v(xtest.latn)
+.endc
+.end
+"
+    set raw [simulate $name $deck]
+    set time [rawfile::vector $raw time]
+    set slicer [rawfile::vector $raw slicerdiff]
+    set peak -Inf
+    foreach t $time v $slicer {
+        if {$v > $peak} {
+            set peak $v
+            set peakTime $t
+        }
     }
-    dict set results $code $result
-}
-set best [lindex $candidates 0]
-if {[dict get $results [lindex $candidates 1] eye height] > [dict get $results $best eye height]} {
-    set best [lindex $candidates 1]
-}
-set chosen [dict get $results $best]
+    if {$peak <= 0} {
+        error "prbs: the pulse gives no positive cursor at the slicer input in $name"
+    }
 
+    set clk [rawfile::vector $raw v(tclk)]
+    set latp [rawfile::vector $raw v(xtest.latp)]
+    set latn [rawfile::vector $raw v(xtest.latn)]
+    set delays {}
+    set after [expr {3 * $ui}]
+    while {[llength $delays] < 8} {
+        if {[catch {delay::crossing $time $clk [expr {$vdd / 2}] -rising -after $after} edge]
+                || [catch {delay::split $time $latp $latn [expr {$vdd / 10}] -after $edge} split]} {
+            error "prbs: the slicer delay check in $name found only [llength $delays] decisions"
+        }
+        lappend delays [expr {$split - $edge}]
+        set after [expr {$edge + $ui / 2}]
+    }
+    set slicerDelay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    expr {$peakTime - $t0 - $slicerDelay}
+}
+
+# EYE ONLY
+# Both candidates with the clock at mid-bit, the better eye printed
 if {$eyeOnly} {
-    puts "eye_mv = [millivolts [dict get $chosen eye height]]"
+    set best {}
+    foreach code $candidates {
+        if {[catch {transient code$code $code [expr {$t0 + $ui / 2}]} result]} {
+            puts stderr $result
+            exit 1
+        }
+        set height [dict get $result eye height]
+        if {$best eq "" || $height > $bestHeight} {
+            set best $code
+            set bestHeight $height
+        }
+    }
+    puts "eye_mv = [millivolts $bestHeight]"
     puts "best_code = $best"
     puts "cpu_s = [ngspice::cpu]"
     exit 0
 }
 
+# CANDIDATES
+# Each candidate runs once with its clock placed, and the one with the larger eye is counted.
+set best {}
+foreach code $candidates {
+    if {[catch {
+        set offset [placement pulse$code $code]
+        set first [expr {$t0 + $offset - $rise / 2}]
+        while {$first < $rise} {
+            set first [expr {$first + $ui}]
+        }
+        transient code$code $code $first
+    } result]} {
+        puts stderr $result
+        exit 1
+    }
+    dict set result offset $offset
+    set height [dict get $result eye height]
+    puts "eye_mv_code$code = [millivolts $height]"
+    if {$best eq "" || $height > $bestHeight} {
+        set best $code
+        set bestHeight $height
+        set counted $result
+    }
+}
+
 # ERROR COUNT
-# The clk pin edge goes to the eye center less the slicer's own delay, as a CDR would place it.
-set offset [expr {[dict get $chosen eye delay] - [dict get $chosen slicerDelay]}]
-set first [expr {$t0 + $offset - $rise / 2}]
-while {$first < $rise} {
-    set first [expr {$first + $ui}]
-}
-if {[catch {transient count $best $first} counted]} {
-    puts stderr $counted
-    exit 1
-}
+set offset [dict get $counted offset]
 set raw [dict get $counted raw]
 set time [dict get $counted time]
 set dout [rawfile::vector $raw v(dout)]
