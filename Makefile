@@ -22,6 +22,9 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/eq_core.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	test -s build/layout/eq_core.gds
+	rm -f build/layout/eq_core_merged.spice
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl > extract.log 2>&1 || { cat extract.log; exit 1; }
+	test -s build/layout/eq_core_merged.spice || { cat build/layout/extract.log; exit 1; }
 
 # needs the klayout module of $(PYTHON_EXE)
 layout-png: layout

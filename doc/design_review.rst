@@ -208,3 +208,43 @@ One reviewer read the plan for the adaptation front end and the monitor power-do
      - medium
      - frontend runs one counted transient a case, with the level stepped by stop and alter within it, and a short pulse run for the clock placement. The capture scan takes 60 ps steps, and the divider bench simulates only the clock section.
      - CI wall time in the README, each new bench's run time in the closing note.
+
+Review of the landed front end
+------------------------------
+
+The landed front end was read against its plan, with short one-thread runs of the chain's prbs deck and a clean-clone CI run. The rows below are the ones this revision works. M1 and M5 belong to the closed loop and the redrawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M2
+     - The error slicer's trip curve was convex at ss_cold, 0.90 LSB from the line through codes 0 and 63 against 0.5 LSB.
+     - high
+     - The post-amplifier's tail reference sits under a replica of the input pair (C1). That took ss_cold to 0.20 LSB on the core's schematic but left tt at 0.495 LSB, where the error slicer's own gates kicked the post-amplifier's outputs harder than the DAC's. The error slicer's pairs went from 6 to 4 um. Each step is in the design failures note.
+     - Rows level_error, level_step, level_monotonic and level_cm at five corners in the CI run, and the same rows at the four crossings.
+   * - M3
+     - The README and the datasheet quoted a CI run and a verdict that the landed revision did not give.
+     - medium
+     - Every verdict, time and figure in both is stated as the CI run of this revision printed it, and the block diagram holds the front end.
+     - Read against the CI run's log at this landing.
+   * - M4
+     - A clean-clone CI run took 2,563 s of wall time and about 17,600 CPU seconds, 147 minutes on a 2-core machine.
+     - high
+     - KLU in every transient and AC deck. The prbs bench places each of its two candidates' clocks from a pulse and counts the better eye's own run, two whole-chain transients a corner instead of three. The level deck's fine pass stops 4 mV past each trip, and the offset deck finds its switching points in a coarse and a fine pass at the old rate. The bits counted, the 10 ps step cap, the offset's samples and every row's corners are unchanged.
+     - `make check` prints each bench's seconds and .ci/run its wall time and CPU seconds. The README's run-time table is taken from that output.
+   * - C1
+     - The post-amplifier's tail, not the DAC, made the common-mode gap. At ss_cold its drain sat at 0.19 V against its diode's 0.75 V, and it carried 0.86 mA.
+     - high
+     - The reference's drain follows the tail's own drain through one replica finger of the pair on each side, drawn beside the pair.
+     - Row pa_tail_current (1 mA within 5 %) and level_cm tightened to 10 mV, at five corners. eq_core's LVS holds the drawn replica.
+   * - M6
+     - The front end was never run at the crossings, and its step was 6.90 mV at ss with low resistors, -40 C and 1.62 V against 7 mV.
+     - medium
+     - The crossings configuration holds eslicer, level_dac and capture with the level, capture and divider benches and their rows. With the post-amplifier's tail held at 1 mA the step there is 7.65 mV.
+     - `make crossings`, outside CI. Its one miss, code 0000000 at ff_hot_high, stands on the pending list.

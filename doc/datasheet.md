@@ -16,12 +16,13 @@ Unless a line says otherwise, the figures come from `make check` of this revisio
 
 ```
  inp ──┐                                                         ┌── monp/monn
- inn ──┤ rx_term ──> eq (2 x [7 eq_unit + 1 fixed unit]) ──> pa ─┴──> slicer ──> dout/doutb
-       │ 50 ohm, 4 pF, 100 kohm to 0.6 vdd  ^ code1..code7  ^            ^ clk
- iref ─┴─> bias ── 50 uA branches ──────────┴───────────────┘
-           |<------------ eq_core (drawn) ------------>|
+ inn ──┤ rx_term ──> eq (2 x [7 eq_unit + 1 fixed unit]) ──> pa ─┼──> slicer ──> dout/doutb ──┐
+       │ 50 ohm, 4 pF, 100 kohm to 0.6 vdd  ^ code1..code7  ^    └──> eslicer ──> eout ───────┤  clk
+ iref ─┴─> bias ── 50 uA branches ──────────┴───────────────┘            ^ refp/refn          v
+           |<------------ eq_core (drawn) ------------>|          level_dac <── levelq ──── capture ──> dk, dkm1, ek, clk8
+                                                                                              ^ level1..level6
 
- d(k), d(k-1), e(k) at clk/8 ──> adapt (RTL) ──> code1..code7, error-slicer level
+ dk, dkm1, ek at clk8 ──> adapt (RTL) ──> code1..code7, level1..level6
 ```
 
 ## Pins
@@ -61,11 +62,11 @@ The termination puts 50 ohm per side on the pads and couples the signal through 
 
 The equalizer is an nfet_01v8_lvt pair with two 1 mA tails and a 130 ohm degeneration resistor between them, which sets A0 near 0.9. Each side is loaded by eight pfet_01v8_lvt units of 125 uA. A unit has a 21 kohm res_high_po resistor from gate to drain, so its impedance rises from 1/gm at DC toward R1 above its zero near 140 MHz, set by the whole gate node (R1*Cgs of the device alone is 0.80 ns at tt). A transmission gate across R1 makes the unit a diode of the same gm. No DC current flows in R1, so the DC gain does not depend on the code (spread below 0.001 dB on the extraction). Code k high makes unit k peak. The eighth unit of each side keeps a 7 kohm gate resistor whose zero offsets the output pole, so code 0000000 stays within 0.9 dB of flat at 625 MHz.
 
-With 300 mVppd held on the input the smallest unit current is 50 uA. The post-amplifier, an nfet_01v8_lvt pair of 60 um with 580 ohm res_high_po loads and a 1 mA tail, makes up the gain (9.7 dB from the equalizer input to the slicer input at tt). Two 1.5 mA followers drive the monitor pins.
+With 300 mVppd held on the input the smallest unit current is 50 uA. The post-amplifier, an nfet_01v8_lvt pair of 60 um with 580 ohm res_high_po loads and a 1 mA tail, makes up the gain (9.7 dB from the equalizer input to the slicer input at tt). The tail's reference device sits under one replica finger of the pair on each side, gated by the equalizer outputs, so its drain follows the tail's own drain and the tail carries 0.98 to 1.01 mA at every corner. Two 1.5 mA followers drive the monitor pins.
 
 The StrongARM slicer samples on the rising clk edge, and an SR latch holds the decision for the next UI. With a 10 mV input it resolves in 112 to 200 ps from the clk pin edge.
 
-An error slicer beside the data slicer on the post-amplifier output compares the slicer input with a data level from a 6-bit DAC, about 10 mV a step, so e(k) is high when the input lies above the level. The capture cell takes d(k), e(k) and d(k-1) on every clk rise, divides clk by 8 and holds the three decisions for eight UI from each clk8 fall on dk, dkm1 and ek. It also takes the level pins again on the clk8 fall, so the DAC settles for about 4.7 ns before an e(k) that the logic uses.
+An error slicer beside the data slicer on the post-amplifier output compares the slicer input with a data level from a 6-bit DAC, about 10 mV a step, so e(k) is high when the input lies above the level. Its signal and threshold pairs share one tail and are equal, 4 um each side, which is narrower than the data slicer's pair so that their kick on the post-amplifier outputs does not bend the level's transfer. The DAC steers binary-weighted 2 uA units between two quarter-width copies of the post-amplifier's loads, so its common mode follows the post-amplifier's output within a few millivolts. The capture cell takes d(k), e(k) and d(k-1) on every clk rise, divides clk by 8 and holds the three decisions for eight UI from each clk8 fall on dk, dkm1 and ek. It also takes the level pins again on the clk8 fall, so the DAC settles for about 4.7 ns before an e(k) that the logic uses.
 
 The adaptation block takes the decimated data decision d(k), the decision before it and the error decision e(k) at clk/8. A vote on e(k) XNOR d(k-1), counted only when d(k) is one, steps the boost code up or down one unit, and a second loop steps the error slicer's 6-bit data level toward the mean one-level. A mode pin chooses the code pins or the loop.
 
@@ -200,7 +201,7 @@ The image is drawn from build/layout/eq_core.gds by `make layout-png` (doc/layou
 
 - The sixteen units stand in two rows with a dummy unit at each row end. Unit k of side P and unit k of side N are point-symmetric about the array center, so the pair that each thermometer step adds is centered on it. The two sides' own centroids are mirror images about the center and meet there only at codes 0000111 and 1111111. Taking each unit at its center, they lie 37.3 um apart at code 0000000 (the fixed units alone), 35.7 um apart at 0000001 and 9.0 to 14.4 um apart at the other codes. The fixed units and code 1 sit nearest the center.
 - The input pair is interdigitated in devices of two fingers with a dummy at each end, inside a ptap guard ring. The degeneration resistor lies on the pair's axis, and the tails are interleaved with their reference.
-- The post-amplifier pair is interdigitated with end dummies, and its loads sit between two dummy resistors.
+- The post-amplifier pair is interdigitated with end dummies, and its loads sit between two dummy resistors. The tail reference's replica, two fingers between two dummies in a guard ring of its own, stands right of the pair on the pair's gate rails.
 - eqp and eqn run on metal3 tracks with metal4 verticals. Along the track centers, their paths from the input pair's drains to the post-amplifier are 78.8 and 79.4 um long, and those from the load array 82.1 and 86.5 um, because eqn's track lies 6.4 um lower. vdd reaches the array and the post-amplifier on metal3 and metal4 straps, and vss on a 4 um metal4 rail.
 
 | figure | value |
@@ -228,7 +229,7 @@ The schematic figures come from `signoff sim signoff/seiche_boost.toml ac prbs -
 
 ## Offset
 
-The input-referred offset is taken from a ramp up and down at the equalizer input (1.2 mV a clock cycle), with the slicer running at 1.25 GHz. The core's own share is the input that zeroes the post-amplifier output in a DC run of the same sample, and the slicer's share is the chain's offset less the core's. The two shares are not independent, so they do not add in quadrature. In the schematic run at the locked seed of the revision before the front end, the core alone (5.66 mV) was larger than the whole chain (5.18 mV).
+The input-referred offset is taken from a ramp up and down at the equalizer input with the slicer running at 1.25 GHz. A coarse pass (4.8 mV a clock cycle over +-30 mV) places a fine pass (1.2 mV a clock cycle over +-12 mV), whose switching points give the offset. The rows before this revision were taken with a single +-30 mV ramp at the fine pass's rate, which meets the clock edges at the same levels. The core's own share is the input that zeroes the post-amplifier output in a DC run of the same sample, and the slicer's share is the chain's offset less the core's. The two shares are not independent, so they do not add in quadrature. In the schematic run at the locked seed of the revision before the front end, the core alone (5.66 mV) was larger than the whole chain (5.18 mV).
 
 | run | chain | core alone | slicer share |
 |---|---|---|---|
