@@ -55,6 +55,8 @@ proc number {text} {
 }
 
 # Each transistor is keyed by its nets with drain and source in name order, its model, W and L.
+# The kit scales a device's mismatch by 1/sqrt(l*w*mult) and ignores m there, so a merged device
+# gets mult as well, and its one draw has the spread of the mean of its fingers' draws.
 set lines {}
 set order {}
 foreach line [split $text \n] {
@@ -105,7 +107,7 @@ foreach key $order {
     lassign $merged($key) fingers sumAd sumAs sumPd sumPs
     set mean [lmap sum [list $sumAd $sumAs $sumPd $sumPs] {format %.6g [expr {$sum / $fingers}]}]
     lassign $mean ad as pd ps
-    lappend devices "XM[incr index] $drain $gate $source $body $model ad=$ad as=$as pd=$pd ps=$ps w=$w l=$l m=$fingers"
+    lappend devices "XM[incr index] $drain $gate $source $body $model ad=$ad as=$as pd=$pd ps=$ps w=$w l=$l mult=$fingers m=$fingers"
 }
 set lines [linsert $lines [expr {[lsearch -glob $lines ".subckt eq_core *"] + 1}] {*}$devices]
 set handle [open [file join $build eq_core_merged.spice] w]
