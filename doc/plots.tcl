@@ -66,7 +66,14 @@ proc worstEye {} {
 
 proc eyePlot {corner} {
     global runs work root
-    set raw [rawfile::read [file join $runs prbs $corner count.raw]]
+    # the counted run is the chosen candidate's own, named after its code
+    set handle [open [file join $runs prbs $corner command.log]]
+    set log [read $handle]
+    close $handle
+    if {![regexp -line {^best_code = (\d+)$} $log -> code]} {
+        error "plots: no best_code in the prbs log at $corner"
+    }
+    set raw [rawfile::read [file join $runs prbs $corner code$code.raw]]
     set time [rawfile::vector $raw time]
     set slicer [rawfile::vector $raw slicerdiff]
     set ui 800e-12

@@ -105,3 +105,11 @@ The cause was the post-amplifier's tail. Its reference was a plain diode at 0.75
 
 1. The tail's reference now sits under a replica of one input finger on each side (cells/pa.spice), so its drain follows the tail's drain. The tail current is 0.98 to 1.01 mA at five corners (0.86 to 1.005 mA before), the common-mode gap fell to 2.2 to 4.7 mV, and level_error at ss_cold fell to 0.20 LSB. With the core's schematic the other corners gave 0.43 to 0.50 LSB (tt 0.495), too close to the limit. A replica finger of w = 3 um first left the reference 40 mV higher in Vgs than the pair, and the width is now the pair's 5 um.
 2. The remaining bend is the kick of the error slicer's own gates. On the chain the signal pair sits on pap and pan (about 580 ohm and 150 fF), the threshold pair on the DAC outputs (2.35 kohm and 300 fF), and each decision kicks the softer signal side further. The kick grows with the level, so the trip curve sags at mid codes. At tt the bench showed 0.16 LSB with 450 fF on the signal sources instead of 140 fF, 0.49 LSB with the DAC capacitors doubled, and 0.55 and 0.38 LSB with the signal common mode moved by -3 mV and +5 mV. A trial with separate tails for the two pairs lost the trip at code 63 in the search windows and was not taken further. Narrower pairs in the error slicer cut the kick itself, with 0.24 LSB at w = 4 um and 0.14 LSB at w = 3 um at tt. The pairs are now w = 4 um, which keeps their offset near the data slicer's, and level_error is 0.17 to 0.36 LSB at five corners on the extracted core (level bench, worst ff_cold).
+
+## Merged core netlist without mult
+
+The first merged netlist of the drawn core gave each merged device only m. The kit scales a device's mismatch by 1/sqrt(l*w*mult) and does not see m, so every merged device drew the mismatch of a single finger for all its fingers. In the clean-clone run, three of the offset bench's 30 samples switched outside its coarse ramp and gave no value. Magic's own merge had a second fault, which is why it is not used: it gives the merged device one finger's junction areas, so the internal nodes lost or gained diffusion. Each merged device now carries mult as well as m and the mean junction areas of its fingers, and every net's junction area and perimeter equal those of signoff's extraction.
+
+## Model-eyes configuration behind the termination bench
+
+The termination bench was changed to load rx_term with the drawn core, the slicer and the bias cell, but records/model_eyes.toml still listed rx_term alone, so its coupling_corner row failed with an unknown subcircuit in `make model-eyes`, outside CI. The configuration now lists the three cells, with the core's merged netlist as in the chain's configuration.
