@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {rawfile ngspice eye prbs delay chain} {
+foreach library {rawfile ngspice eye prbs delay chain placement} {
     source [file join $root tools $library.tcl]
 }
 
@@ -71,66 +71,15 @@ proc vector {raw name} {
 # clk-to-decision delay. The clk pin edge then goes to the cursor less that delay.
 proc placement {name loss code} {
     global vdd ui rise t0 sourceCommon sourceSwing slicerInput
-    set high [expr {$sourceCommon + $sourceSwing / 2}]
-    set low [expr {$sourceCommon - $sourceSwing / 2}]
-    set end [expr {$t0 + $ui}]
-    set stop [expr {$t0 + 14 * $ui}]
-    set positive "0 $sourceCommon $t0 $sourceCommon [expr {$t0 + $rise}] $high $end $high [expr {$end + $rise}] $sourceCommon"
-    set negative "0 $sourceCommon $t0 $sourceCommon [expr {$t0 + $rise}] $low $end $low [expr {$end + $rise}] $sourceCommon"
-    set clock "pulse(0 $vdd [expr {$ui / 2}] $rise $rise [expr {$ui / 2 - $rise}] $ui)"
+    lassign [placement::sources $t0 $ui $rise $sourceCommon $sourceSwing] positive negative
     set deck [header "cursor latency and slicer delay"]
     append deck [chain::receiver "" $code "pwl($positive)" "pwl($negative)" "dc 0" $vdd -loss $loss]
-    append deck "
-bcm slicercm 0 v=(v(xdut.pap)+v(xdut.pan))/2
-vtp tp slicercm pulse($slicerInput -$slicerInput 0 $rise $rise [expr {$ui - $rise}] [expr {2 * $ui}])
-vtn tn slicercm pulse(-$slicerInput $slicerInput 0 $rise $rise [expr {$ui - $rise}] [expr {2 * $ui}])
-rtp tp tinp 580
-rtn tn tinn 580
-vtclk tclksrc 0 $clock
-rtclk tclksrc tclk 50
-xtest tinp tinn tclk tdout tdoutb vdd 0 slicer
-ctdout tdout 0 10f
-ctdoutb tdoutb 0 10f
-.options klu
-.control
-set num_threads=1
-set filetype=binary
-save v(xdut.pap) v(xdut.pan) v(tclk) v(xtest.latp) v(xtest.latn)
-tran 2p $stop 0 10p
-let slicerdiff = v(xdut.pap) - v(xdut.pan)
-write $name.raw slicerdiff v(tclk) v(xtest.latp) v(xtest.latn)
-.endc
-.end
-"
+    append deck [placement::probe $ui $rise $vdd [expr {$t0 + 14 * $ui}] $name.raw $slicerInput]
     lassign [simulate $name $deck] log raw
-    set time [vector $raw time]
-    set slicer [vector $raw slicerdiff]
-    set peak -Inf
-    foreach t $time v $slicer {
-        if {$v > $peak} {
-            set peak $v
-            set peakTime $t
-        }
+    if {[catch {placement::measure $raw $t0 $ui $vdd} result]} {
+        fail "$name: $result"
     }
-    if {$peak <= 0} {
-        fail "$name: the pulse gives no positive cursor at the slicer input"
-    }
-
-    set clk [vector $raw v(tclk)]
-    set latp [vector $raw v(xtest.latp)]
-    set latn [vector $raw v(xtest.latn)]
-    set delays {}
-    set after [expr {3 * $ui}]
-    while {[llength $delays] < 8} {
-        if {[catch {delay::crossing $time $clk [expr {$vdd / 2}] -rising -after $after} edge]
-                || [catch {delay::split $time $latp $latn [expr {$vdd / 10}] -after $edge} split]} {
-            fail "$name: the slicer delay check found only [llength $delays] decisions"
-        }
-        lappend delays [expr {$split - $edge}]
-        set after [expr {$edge + $ui / 2}]
-    }
-    dict create latency [expr {$peakTime - $t0}] cursor $peak \
-        slicerDelay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    return $result
 }
 
 # LEVEL PINS

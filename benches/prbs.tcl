@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {rawfile ngspice eye prbs delay chain} {
+foreach library {rawfile ngspice eye prbs delay chain placement} {
     source [file join $root tools $library.tcl]
 }
 
@@ -167,67 +167,15 @@ proc millivolts {value} {
 # whose decisions are counted.
 proc placement {name code} {
     global vdd ui rise t0 sourceCommon sourceSwing
-    set slicerInput 0.15
-    set high [expr {$sourceCommon + $sourceSwing / 2}]
-    set low [expr {$sourceCommon - $sourceSwing / 2}]
-    set end [expr {$t0 + $ui}]
-    set stop [expr {$t0 + 14 * $ui}]
-    set positive "0 $sourceCommon $t0 $sourceCommon [expr {$t0 + $rise}] $high $end $high [expr {$end + $rise}] $sourceCommon"
-    set negative "0 $sourceCommon $t0 $sourceCommon [expr {$t0 + $rise}] $low $end $low [expr {$end + $rise}] $sourceCommon"
-    set clock "pulse(0 $vdd [expr {$ui / 2}] $rise $rise [expr {$ui / 2 - $rise}] $ui)"
+    lassign [placement::sources $t0 $ui $rise $sourceCommon $sourceSwing] positive negative
     set deck "* prbs placement\n[includes]\nvdd vdd 0 $vdd\n"
     append deck [chain "" $code "pwl($positive)" "pwl($negative)" "dc 0"]
-    append deck "
-bcm slicercm 0 v=(v(xdut.pap)+v(xdut.pan))/2
-vtp tp slicercm pulse($slicerInput -$slicerInput 0 $rise $rise [expr {$ui - $rise}] [expr {2 * $ui}])
-vtn tn slicercm pulse(-$slicerInput $slicerInput 0 $rise $rise [expr {$ui - $rise}] [expr {2 * $ui}])
-rtp tp tinp 580
-rtn tn tinn 580
-vtclk tclksrc 0 $clock
-rtclk tclksrc tclk 50
-xtest tinp tinn tclk tdout tdoutb vdd 0 slicer
-ctdout tdout 0 10f
-ctdoutb tdoutb 0 10f
-.options klu
-.control
-set num_threads=1
-set filetype=binary
-save v(xdut.pap) v(xdut.pan) v(tclk) v(xtest.latp) v(xtest.latn)
-tran 2p $stop 0 10p
-let slicerdiff = v(xdut.pap) - v(xdut.pan)
-write [file join [set ::dir] $name.raw] slicerdiff v(tclk) v(xtest.latp) v(xtest.latn)
-.endc
-.end
-"
+    append deck [placement::probe $ui $rise $vdd [expr {$t0 + 14 * $ui}] [file join $::dir $name.raw]]
     set raw [simulate $name $deck]
-    set time [rawfile::vector $raw time]
-    set slicer [rawfile::vector $raw slicerdiff]
-    set peak -Inf
-    foreach t $time v $slicer {
-        if {$v > $peak} {
-            set peak $v
-            set peakTime $t
-        }
+    if {[catch {placement::measure $raw $t0 $ui $vdd} result]} {
+        error "prbs: $result in $name"
     }
-    if {$peak <= 0} {
-        error "prbs: the pulse gives no positive cursor at the slicer input in $name"
-    }
-
-    set clk [rawfile::vector $raw v(tclk)]
-    set latp [rawfile::vector $raw v(xtest.latp)]
-    set latn [rawfile::vector $raw v(xtest.latn)]
-    set delays {}
-    set after [expr {3 * $ui}]
-    while {[llength $delays] < 8} {
-        if {[catch {delay::crossing $time $clk [expr {$vdd / 2}] -rising -after $after} edge]
-                || [catch {delay::split $time $latp $latn [expr {$vdd / 10}] -after $edge} split]} {
-            error "prbs: the slicer delay check in $name found only [llength $delays] decisions"
-        }
-        lappend delays [expr {$split - $edge}]
-        set after [expr {$edge + $ui / 2}]
-    }
-    set slicerDelay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
-    expr {$peakTime - $t0 - $slicerDelay}
+    expr {[dict get $result latency] - [dict get $result slicerDelay]}
 }
 
 # EYE ONLY

@@ -126,7 +126,7 @@ Four changes took the time down, and none of them counts fewer bits, steps coars
 | rtl | adapt.sv, the sign-sign adaptation of the boost code and the data level |
 | flow | the stock OpenROAD flow's configuration and constraints for the adaptation block |
 | benches | ngspice decks, the command benches (PRBS7, adaptation front end, model, model eyes, pulse responses, adaptation loop and flow) with their Icarus testbenches, and the bench channel |
-| tools | Tcl measurement and fitting code: raw-file reader, ngspice runner, eye, PRBS, delay, pulse sampling, the model fitter, the model chain and the transistor chain |
+| tools | Tcl measurement and fitting code: raw-file reader, ngspice runner, eye, PRBS, delay, pulse sampling, the model fitter, the model chain, the transistor chain, the clock placement from a pulse, and the bench run-time table |
 | tests | tcltest tests of the measurement and fitting code, their inputs in tests/cases and the planted faults in tests/faults |
 | crossings, records | configurations run outside CI: the crossings of passives against transistors (`make crossings`) and the model eyes (`make model-eyes`) |
 | signoff | the two sign-off configurations, the locked limits and the pending list |
