@@ -237,7 +237,7 @@ The landed front end was read against its plan, with short one-thread runs of th
      - A clean-clone CI run took 2,563 s of wall time and about 17,600 CPU seconds, 147 minutes on a 2-core machine.
      - high
      - The chain's benches simulate the drawn core with each group of identical parallel fingers merged into one device (m and mult, mean junction areas), 110 devices in place of 488 with the same capacitance and junction totals on every net, which took a 20 ns probe of the prbs transient from 34.5 s to 11.8 s. KLU in every transient and AC deck. The prbs bench places each of its two candidates' clocks from a pulse and counts the better eye's own run, two whole-chain transients a corner instead of three. The level deck's fine pass stops 4 mV past each trip, and the offset deck finds its switching points in a coarse and a fine pass at the old rate. The bits counted, the 10 ps step cap, the offset's samples and every row's corners are unchanged.
-     - `make check` prints each bench's seconds and .ci/run its wall time and CPU seconds. The clean-clone run of this revision printed 801 s of wall time and 5,336 CPU seconds, 5,221 s of them in the benches.
+     - `make check` prints each bench's seconds and .ci/run its wall time and CPU seconds. The clean-clone run of this revision printed 978 s of wall time and 6,343 CPU seconds, 6,178 s of them in the benches.
    * - C1
      - The post-amplifier's tail, not the DAC, made the common-mode gap. At ss_cold its drain sat at 0.19 V against its diode's 0.75 V, and it carried 0.86 mA.
      - high

@@ -33,7 +33,7 @@ The pending list holds two rows that neither configuration judges. slicer_drawn 
 
 ## Results
 
-Figures from `make check` of this revision, run by `.ci/run` in a clean clone, which printed "CI wall time: 801 s" and "CI CPU time: 5336 s" on 8 cores. The equalizer and post-amplifier are simulated from the extraction of the drawn core (build/layout/eq_core_merged.spice, Magic's extraction with its parallel fingers merged, the same 1595 fF of wiring and the same junction areas on every net as signoff's own extraction), and the termination, slicers, level DAC, capture and bias from their schematics. signoff's table calls the chain's rows "on the schematic", because each bench also holds a schematic block. The core's own configuration runs the ac deck on signoff's extraction and gives the same boost figures. The model rows compare the Verilog-A model, fitted to the extraction at the same corner, with the transistors.
+Figures from `make check` of this revision, run by `.ci/run` in a clean clone, which printed "CI wall time: 978 s" and "CI CPU time: 6343 s" on 8 cores. The equalizer and post-amplifier are simulated from the extraction of the drawn core (build/layout/eq_core_merged.spice, Magic's extraction with its parallel fingers merged, the same 1595 fF of wiring and the same junction areas on every net as signoff's own extraction), and the termination, slicers, level DAC, capture and bias from their schematics. signoff's table calls the chain's rows "on the schematic", because each bench also holds a schematic block. The core's own configuration runs the ac deck on signoff's extraction and gives the same boost figures. The model rows compare the Verilog-A model, fitted to the extraction at the same corner, with the transistors.
 
 | row | limit | worst | where | view |
 |---|---|---|---|---|
@@ -77,22 +77,22 @@ The planted faults, all caught in the same run: r1_to_vdd (gain_spread), swapped
 
 ### Run time
 
-`make check` ends with each bench's seconds, and `.ci/run` with the wall time and the CPU seconds of the whole run. A command bench's figure is the CPU time of its ngspice runs. ngspice prints no CPU time for a plain deck, so a plain deck's figure is the wall time of its run on a core of its own. The before column comes from the clean-clone run of the previous revision (2,563 s of wall time and about 17,600 CPU seconds); the after column from the run named above.
+`make check` ends with each bench's seconds, and `.ci/run` with the wall time and the CPU seconds of the whole run. A command bench's figure is the CPU time of its ngspice runs. ngspice prints no CPU time for a plain deck, so a plain deck's figure is the wall time of its run on a core of its own. The before column comes from the clean-clone run of the previous revision (2,563 s of wall time and about 17,600 CPU seconds); the after column from the run named above. The same code in an earlier clean-clone run printed 801 s and 5,336 CPU seconds, so a run's seconds move by a fifth with the machine's load.
 
 | bench | before, a run | after, a run | runs in CI |
 |---|---|---|---|
-| prbs (rank, two candidates, count) | 1,300 to 1,355 s | 314 to 333 s | 5 |
-| frontend (two cases) | 614 to 688 s | 142 to 156 s | 5 |
-| offset | about 65 s a sample | 11 s a sample, 332 s for 30 | 30 samples |
-| level | 348 to 431 s | 81 to 107 s | 5 |
-| prbs_1g5 (rank, two candidates) | about 680 s | 242 to 255 s | 2 |
-| capture | 163 to 194 s | 112 to 125 s | 5 |
-| divider | | 30 to 50 s | 5 |
-| ac (eight codes) | | 7 to 11 s, 27 to 35 s on signoff's extraction | 5, plus 5 for each of two circuit faults and 5 in the core's configuration |
-| model | | 20 to 23 s | 5, plus 5 for the model fault |
-| adapt_bench, adapt_flow | | 55 s, 162 s | 1 each, plus 1 adapt_bench for the logic fault |
+| prbs (rank, two candidates, count) | 1,300 to 1,355 s | 349 to 385 s | 5 |
+| frontend (two cases) | 614 to 688 s | 176 to 222 s | 5 |
+| offset | about 65 s a sample | 11 s a sample, 321 s for 30 | 30 samples |
+| level | 348 to 431 s | 116 to 160 s | 5 |
+| prbs_1g5 (rank, two candidates) | about 680 s | 279 to 307 s | 2 |
+| capture | 163 to 194 s | 119 to 136 s | 5 |
+| divider | | 36 to 58 s | 5 |
+| ac (eight codes) | | 7 to 12 s, 37 to 45 s on signoff's extraction | 5, plus 5 for each of two circuit faults and 5 in the core's configuration |
+| model | | 21 to 28 s | 5, plus 5 for the model fault |
+| adapt_bench, adapt_flow | | 59 s, 155 s | 1 each, plus 1 adapt_bench for the logic fault |
 | term, unit, op, slicer, bias, channel | | at most 5 s each | 5 each |
-| all benches | about 17,600 s | 5,221 s | |
+| all benches | about 17,600 s | 6,178 s | |
 
 Four changes took the time down, and none of them counts fewer bits, steps coarser or drops a corner or a sample:
 

@@ -10,7 +10,7 @@ Every figure below names the view it comes from:
 - model: the Verilog-A model of eq_core with the parameter tables fitted to its extraction;
 - logic: the adaptation RTL in Icarus or through the stock OpenROAD flow on sky130hd.
 
-Unless a line says otherwise, the figures come from `make check` of this revision (`signoff run` of signoff/seiche_boost.toml and signoff/eq_core.toml), run by `.ci/run` in a clean clone, which printed "CI wall time: 801 s" and "CI CPU time: 5336 s" on 8 cores. Both configurations ended SIGNOFF PASS. The pending list holds the drawn slicer, which is not built yet, and one miss of the crossings run outside CI (see Limits). The previous revision's clean-clone run ended SIGNOFF OPEN on level_error in 2,563 s.
+Unless a line says otherwise, the figures come from `make check` of this revision (`signoff run` of signoff/seiche_boost.toml and signoff/eq_core.toml), run by `.ci/run` in a clean clone, which printed "CI wall time: 978 s" and "CI CPU time: 6343 s" on 8 cores. Both configurations ended SIGNOFF PASS. The pending list holds the drawn slicer, which is not built yet, and one miss of the crossings run outside CI (see Limits). The previous revision's clean-clone run ended SIGNOFF OPEN on level_error in 2,563 s.
 
 ## Block diagram
 
