@@ -126,7 +126,7 @@ Every row of the specification and of the project at five corners, from `make ch
 | power_front_end | at most 13 | mW | extracted core | 12.7 |  |  |  |  |
 | model_phase | at most 5 | deg | model against extracted | 1.66 | 2.18 | 1.38 | 1.56 | 1.95 |
 
-signoff's own table calls the chain's rows "on the schematic", because each bench also holds a schematic cell (the slicer at least). The core's own configuration runs the same ac deck and labels its figures as from the layout, with the same boost values. The PRBS benches chose code 1111111 at every corner but ss_cold, where code 6 gave the larger eye.
+signoff's own table calls the chain's rows "on the schematic", because each bench also holds a schematic cell (the slicer at least). The core's own configuration runs the same ac deck and labels its figures as from the layout, with the same boost values. The prbs bench runs the two codes whose response is flattest from 10 MHz to 625 MHz and counts the one with the larger eye. That was code 1111111 at every corner but ss_cold, where codes 0111111 and 0011111 ranked first and code 1111111 was not run, so the ss_cold eye figure is code 0111111's.
 
 ## Response
 
